@@ -1,0 +1,68 @@
+# LATOS build, benches and tests
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CORNER ?= tt
+
+BUILD := build
+RTL_OUT := $(BUILD)/rtl
+
+.PHONY: all gmid sizing rtl rtl-bench calibrate startup sweep decide test pytest signoff \
+        ringdown osc-loop cal-60ff clean
+
+all: gmid rtl
+
+# gm/ID tables from the kit's models
+gmid: $(BUILD)/gmid/sg13_lv_nmos_tt.csv
+
+$(BUILD)/gmid/sg13_lv_nmos_tt.csv: sizing/gmid.py
+	$(PYTHON) sizing/gmid.py --out $(BUILD)/gmid
+
+sizing: gmid
+	@for script in sizing/[a-z]*.py; do \
+	  case $$script in sizing/gmid.py|sizing/gmid_table.py) continue;; esac; \
+	  echo "== $$script"; $(PYTHON) $$script || exit 1; \
+	done
+
+# calibration logic for d_cosim, and its self-checking testbench
+rtl: $(RTL_OUT)/latos_cal $(RTL_OUT)/tb_latos_cal
+
+$(RTL_OUT)/latos_cal: rtl/latos_cal.sv
+	mkdir -p $(RTL_OUT)
+	iverilog -g2012 -o $@ $<
+
+$(RTL_OUT)/tb_latos_cal: rtl/latos_cal.sv rtl/tb_latos_cal.sv
+	mkdir -p $(RTL_OUT)
+	iverilog -g2012 -o $@ $^
+
+rtl-bench: $(RTL_OUT)/tb_latos_cal
+	vvp -n $(RTL_OUT)/tb_latos_cal
+
+# one bench at one corner while designing
+calibrate startup sweep decide: all
+	$(SIGNOFF) sim signoff/latos.toml $@ --corner $(CORNER)
+
+# recorded runs too long for CI
+ringdown:
+	$(SIGNOFF) sim signoff/latos.toml ringdown --corner $(CORNER)
+
+osc-loop:
+	$(PYTHON) benches/osc_loop.py
+
+cal-60ff: all
+	$(SIGNOFF) sim signoff/latos.toml calibrate_60ff --corner $(CORNER)
+
+# tests: the measurement package, then signoff on every configuration
+pytest:
+	$(PYTHON) -m pytest -q
+
+signoff: all
+	@status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  $(SIGNOFF) run $$config || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+test: pytest signoff
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,269 @@
+#!/usr/bin/env python3
+"""Pole check of the Pierce oscillator's small-signal network: resonator mode and bondwire mode."""
+import argparse
+import os
+import re
+import subprocess
+import sys
+import tempfile
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "latos.limits.toml"
+PORTS = ["xi", "xo", "xosc.gate", "osc"]
+RESONATOR_GHZ = 2.48
+SEARCH_GHZ = (4.0, 30.0)
+GRID_MHZ = 10.0
+BUDGET_GM_MS = 30.0
+
+
+def corner(name):
+    table = tomllib.loads(LIMITS.read_text())
+    for entry in table["corner"]:
+        if entry["name"] == name:
+            return entry
+    sys.exit(f"osc_loop: no corner {name} in {LIMITS.relative_to(ROOT)}")
+
+
+def kit_lines(entry):
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        sys.exit("osc_loop: PDK_ROOT is not set")
+    models = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    process = entry["process"]
+    sections = {
+        "MOSlv": f"mos_{process}",
+        "RES": f"res_{entry.get('res', 'typ')}",
+        "CAP": f"cap_{entry.get('cap', 'typ')}",
+    }
+    lines = [f".lib {models}/corner{name}.lib {section}" for name, section in sections.items()]
+    lines += [f".include {root}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"]
+    lines += [f".temp {entry['temp']}", f".param vdd={entry['vdd']}"]
+    return lines, models.parent / "osdi"
+
+
+def trim_sources(code):
+    return [f"Vtrim{bit} trim{bit} 0 {{vdd*{(code >> bit) & 1}}}" for bit in range(4)]
+
+
+def osc_load():
+    """The oscillator's load: the tuned buffer once it exists, else its input as a stand-in."""
+    if (ROOT / "circuits" / "tuned_buffer.spice").exists():
+        return [
+            f".include {ROOT}/circuits/tuned_buffer.spice",
+            "Vbuf vdd_buf 0 {vdd}",
+            "Xbuffer osc tank en ibias vdd_buf 0 tuned_buffer",
+            "Xcoil tank vdd_buf tank_coil",
+            "Xpa tank vdd_buf pa_input",
+        ]
+    return [
+        "XCac osc bufin cap_cmim w=9.8u l=9.8u",
+        "XMload 0 bufin 0 0 sg13_lv_nmos w=10u l=1u",
+        "XRload bufin ibias 0 rppd w=0.5u l=100u",
+    ]
+
+
+def deck(entry, code, start_ghz, stop_ghz, points):
+    kit, _ = kit_lines(entry)
+    lines = ["* pierce_osc port admittances", *kit]
+    lines += [f".include {ROOT}/circuits/bias_ref.spice", f".include {ROOT}/circuits/pierce_osc.spice",
+              f".include {ROOT}/models/offchip.spice"]
+    lines += ["Vdd vdd 0 {vdd}", "Iref 0 ibias 10u", "Xbias ibias 0 bias_ref", "Ven en 0 {vdd}",
+              "Xosc xi xo osc en ibias trim3 trim2 trim1 trim0 vdd 0 pierce_osc",
+              "Xpadi xi 0 pad", "Xpado xo 0 pad", *trim_sources(code), *osc_load()]
+
+    # each port reaches its AC source through 1 F, so the operating point is the circuit's own
+    for index, node in enumerate(PORTS):
+        lines += [f"Vport{index} drive{index} 0 dc 0 ac 0", f"Cport{index} drive{index} {node} 1"]
+    lines += [".control", "set wr_singlescale", "op", "wrdata op.txt v(osc) v(xosc.gate) i(vdd)"]
+    for index in range(len(PORTS)):
+        lines += [f"alter vport{other} acmag={int(other == index)}" for other in range(len(PORTS))]
+        lines += [f"ac lin {points} {start_ghz}g {stop_ghz}g",
+                  f"wrdata port{index}.txt " + " ".join(f"i(vport{row})" for row in range(len(PORTS)))]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def admittances(entry, code):
+    """Y(f) between xi, xo, the inverter's gate and its output, with pads and load in place."""
+    start, stop = 1.0, SEARCH_GHZ[1] + 1.0
+    points = int(round((stop - start) * 1000 / GRID_MHZ)) + 1
+    _, osdi = kit_lines(entry)
+    with tempfile.TemporaryDirectory() as scratch:
+        work = Path(scratch)
+        init = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {path}" for path in sorted(osdi.glob("*.osdi"))]
+        (work / ".spiceinit").write_text("\n".join(init) + "\n")
+        (work / "ports.sp").write_text(deck(entry, code, start, stop, points))
+        environment = dict(os.environ, SPICE_USERINIT_DIR=str(work))
+        result = subprocess.run(["ngspice", "-b", "ports.sp"], cwd=work, capture_output=True, text=True, env=environment)
+        missing = [name for name in ["op.txt"] + [f"port{index}.txt" for index in range(len(PORTS))] if not (work / name).exists()]
+        if result.returncode != 0 or missing or re.search(r"(?m)^Error", result.stdout + result.stderr):
+            sys.exit(f"osc_loop: ngspice failed\n{result.stdout[-3000:]}{result.stderr[-3000:]}")
+        operating = np.loadtxt(work / "op.txt", ndmin=2)[0]
+        columns = [np.loadtxt(work / f"port{index}.txt", ndmin=2) for index in range(len(PORTS))]
+    frequency = columns[0][:, 0]
+    matrix = np.zeros((len(frequency), len(PORTS), len(PORTS)), complex)
+    for column, data in enumerate(columns):
+        for row in range(len(PORTS)):
+            # current into the node is minus the source's branch current
+            matrix[:, row, column] = -(data[:, 1 + 2 * row] + 1j * data[:, 2 + 2 * row])
+    return frequency, matrix, {"v_osc": operating[1], "v_gate": operating[2], "i_vdd": -operating[3]}
+
+
+def offchip():
+    """Element values of the bondwire and fbar models, read from models/offchip.spice."""
+    values, inside = {}, None
+    for line in (ROOT / "models" / "offchip.spice").read_text().split("\n"):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            inside = words[1].lower()
+        elif words[0].lower() == ".ends":
+            inside = None
+        elif inside in ("fbar", "bondwire"):
+            values[f"{inside}.{words[0].lower()}"] = spice_number(words[3])
+    needed = ["fbar.rx", "fbar.lx", "fbar.cx", "fbar.cp", "bondwire.l1"]
+    if absent := [name for name in needed if name not in values]:
+        sys.exit(f"osc_loop: models/offchip.spice lacks {', '.join(absent)}")
+    return values
+
+
+def spice_number(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+    match = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumkg])?\w*", text.lower())
+    if not match:
+        raise ValueError(f"not a number: {text}")
+    return float(match[1]) * scale.get(match[2], 1.0)
+
+
+class Network:
+    """Chip admittances, continued off the jw axis to first order, closed by the bondwires and the resonator."""
+
+    def __init__(self, frequency, matrix, parts, extra_gm=0.0):
+        self.omega = 2 * np.pi * frequency
+        self.matrix = matrix
+        self.slope = np.gradient(matrix, self.omega, axis=0)
+        self.parts = parts
+        self.extra_gm = extra_gm
+
+    def chip(self, s):
+        omega = s.imag
+        pick = lambda table: np.array([[np.interp(omega, self.omega, table[:, row, column].real)
+                                        + 1j * np.interp(omega, self.omega, table[:, row, column].imag)
+                                        for column in range(4)] for row in range(4)])
+        # dY/ds = -j dY/dw on the axis
+        value = pick(self.matrix) + s.real * (-1j) * pick(self.slope)
+        value[3, 2] += self.extra_gm
+        return value
+
+    def external(self, s):
+        parts = self.parts
+        motional = parts["fbar.rx"] + s * parts["fbar.lx"] + 1 / (s * parts["fbar.cx"])
+        resonator = 1 / (1 / motional + s * parts["fbar.cp"])
+        return 1 / (2 * s * parts["bondwire.l1"] + resonator)
+
+    def determinant(self, s):
+        total = self.chip(s)
+        branch = self.external(s)
+        total[0, 0] += branch
+        total[1, 1] += branch
+        total[0, 1] -= branch
+        total[1, 0] -= branch
+        return np.linalg.det(total)
+
+    def pole(self, guess):
+        s = complex(guess)
+        for _ in range(100):
+            step = 1e-6 * abs(s)
+            value = self.determinant(s)
+            slope = (self.determinant(s + step) - self.determinant(s - step)) / (2 * step)
+            move = value / slope
+            s -= move
+            if abs(move) < 1e-9 * abs(s):
+                return s
+        return None
+
+
+def modes(network):
+    """The resonator's pole, then every other pole that Newton reaches from starts across the search band."""
+    found = [network.pole(2j * np.pi * RESONATOR_GHZ * 1e9)]
+    low, high = (2 * np.pi * band * 1e9 for band in SEARCH_GHZ)
+    for start in np.arange(low, high, 2 * np.pi * 0.5e9):
+        pole = network.pole(complex(-0.02 * start, start))
+        inside = pole is not None and low <= pole.imag <= high
+        if inside and all(abs(pole - other) > 1e-3 * abs(pole) for other in found if other is not None):
+            found.append(pole)
+    return found
+
+
+def bisect(frequency, matrix, parts, pole, low, high):
+    """The added transconductance at which the pole that starts at `pole` crosses the jw axis."""
+    unstable_low = Network(frequency, matrix, parts, low).pole(pole).real > 0
+    for _ in range(30):
+        middle = (low + high) / 2
+        trial = Network(frequency, matrix, parts, middle).pole(pole)
+        if trial is not None and (trial.real > 0) == unstable_low:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="fast_hot")
+    parser.add_argument("--trim", type=int, default=0)
+    args = parser.parse_args()
+    entry = corner(args.corner)
+    frequency, matrix, operating = admittances(entry, args.trim)
+    parts = offchip()
+
+    carrier = np.argmin(abs(frequency - RESONATOR_GHZ * 1e9))
+    gm = matrix[carrier, 3, 2].real
+    print(f"corner = {args.corner}, trim = {args.trim}")
+    print(f"gm_ms = {gm * 1e3:.2f}")
+    print(f"supply_ma = {operating['i_vdd'] * 1e3:.3f}")
+
+    # the core nodes with the pads hanging on them, the pins left open
+    core = matrix[carrier]
+    reduced = core[2:, 2:] - core[2:, :2] @ np.linalg.solve(core[:2, :2], core[:2, 2:])
+    omega = 2 * np.pi * frequency[carrier]
+    print(f"c1_ff = {(reduced[0, 0] + reduced[0, 1]).imag / omega * 1e15:.0f}")
+    print(f"c2_ff = {(reduced[1, 1] + reduced[1, 0]).imag / omega * 1e15:.0f}")
+    print(f"c_gd_ff = {-reduced[0, 1].imag / omega * 1e15:.0f}")
+    print(f"g_out_ms = {reduced[1, 1].real * 1e3:.3f}")
+
+    network = Network(frequency, matrix, parts)
+    poles = modes(network)
+    resonator = poles[0]
+    if resonator is None or abs(resonator.imag / (2 * np.pi) / 1e9 - RESONATOR_GHZ) > 0.1:
+        sys.exit("osc_loop: the resonator's mode was not found")
+    growth_ns = 1e9 / resonator.real if resonator.real > 0 else float("inf")
+    print(f"resonator_ghz = {resonator.imag / (2 * np.pi) / 1e9:.5f}")
+    print(f"growth_tau_ns = {growth_ns:.1f}")
+
+    others = [pole for pole in poles[1:] if pole is not None]
+    if not others:
+        sys.exit("osc_loop: no parasitic mode found in the search band")
+    worst = max(others, key=lambda pole: pole.real)
+    for pole in sorted(others, key=lambda pole: pole.imag):
+        print(f"mode_ghz = {pole.imag / (2 * np.pi) / 1e9:.3f}, decay_per_ns = {-pole.real / 1e9:.3f}")
+
+    critical = gm + bisect(frequency, matrix, parts, resonator, -gm, 0.0)
+    print(f"gm_crit_ms = {critical * 1e3:.2f}")
+    limit_ms = (gm + bisect(frequency, matrix, parts, worst, 0.0, 0.1)) * 1e3
+    print(f"damped_up_to_gm_ms = {limit_ms:.1f}")
+
+    damped = worst.real < 0
+    print(f"bondwire_mode_damped = {int(damped)}")
+    if limit_ms < BUDGET_GM_MS:
+        print(f"note: the parasitic mode is damped only up to {limit_ms:.1f} mS, under the {BUDGET_GM_MS:.0f} mS budget")
+    return 0 if damped else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

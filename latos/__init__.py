@@ -1,0 +1,1 @@
+"""LATOS measurements: ngspice raw files, amplitude, tone search and the calibration model."""
