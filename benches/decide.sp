@@ -1,10 +1,10 @@
-LATOS decide: detector stand-in, ping-pong track-and-holds, swap crossbar and StrongARM
+LATOS decide: envelope detector, ping-pong track-and-holds, swap crossbar and StrongARM
 
 * supplies
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 
-* PA-input amplitude in volts: a ladder of steps of 1.5, 3, 4.5, 6 and 7.5 mV around 250 mV,
+* Carrier amplitude at the source in volts: a ladder of steps of 1.5, 3, 4.5, 6 and 7.5 mV,
 * each up and down. Step k (1 to 10) starts at 40 + 100 k ns, and track-and-hold B takes the
 * present sample on odd steps, A on even ones. Odd sizes go up then down and even sizes down
 * then up, so both crossbar polarities see the ladder.

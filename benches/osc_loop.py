@@ -50,19 +50,13 @@ def trim_sources(code):
 
 
 def osc_load():
-    """The oscillator's load: the tuned buffer once it exists, else its input as a stand-in."""
-    if (ROOT / "circuits" / "tuned_buffer.spice").exists():
-        return [
-            f".include {ROOT}/circuits/tuned_buffer.spice",
-            "Vbuf vdd_buf 0 {vdd}",
-            "Xbuffer osc tank en ibias vdd_buf 0 tuned_buffer",
-            "Xcoil tank vdd_buf tank_coil",
-            "Xpa tank vdd_buf pa_input",
-        ]
+    """The oscillator's load: the tuned buffer with its tank coil and the PA input."""
     return [
-        "XCac osc bufin cap_cmim w=9.8u l=9.8u",
-        "XMload 0 bufin 0 0 sg13_lv_nmos w=10u l=1u",
-        "XRload bufin ibias 0 rppd w=0.5u l=100u",
+        f".include {ROOT}/circuits/tuned_buffer.spice",
+        "Vbuf vdd_buf 0 {vdd}",
+        "Xbuffer osc tank en ibias vdd_buf 0 tuned_buffer",
+        "Xcoil tank vdd_buf tank_coil",
+        "Xpa tank vdd_buf pa_input",
     ]
 
 
@@ -78,7 +72,7 @@ def deck(entry, code, start_ghz, stop_ghz, points):
     # each port reaches its AC source through 1 F, so the operating point is the circuit's own
     for index, node in enumerate(PORTS):
         lines += [f"Vport{index} drive{index} 0 dc 0 ac 0", f"Cport{index} drive{index} {node} 1"]
-    lines += [".control", "set wr_singlescale", "op", "wrdata op.txt v(osc) v(xosc.gate) i(vdd)"]
+    lines += [".control", "set wr_singlescale", "op", "wrdata op.txt i(vdd)"]
     for index in range(len(PORTS)):
         lines += [f"alter vport{other} acmag={int(other == index)}" for other in range(len(PORTS))]
         lines += [f"ac lin {points} {start_ghz}g {stop_ghz}g",
@@ -110,7 +104,7 @@ def admittances(entry, code):
         for row in range(len(PORTS)):
             # current into the node is minus the source's branch current
             matrix[:, row, column] = -(data[:, 1 + 2 * row] + 1j * data[:, 2 + 2 * row])
-    return frequency, matrix, {"v_osc": operating[1], "v_gate": operating[2], "i_vdd": -operating[3]}
+    return frequency, matrix, -operating[1]
 
 
 def offchip():
@@ -141,22 +135,32 @@ def spice_number(text):
 
 
 class Network:
-    """Chip admittances, continued off the jw axis to first order, closed by the bondwires and the resonator."""
+    """Chip admittances, continued off the jw axis by a local polynomial, closed by the bondwires and the resonator."""
+
+    WINDOW = 2 * np.pi * 1.5e9
+    DEGREE = 5
 
     def __init__(self, frequency, matrix, parts, extra_gm=0.0):
         self.omega = 2 * np.pi * frequency
         self.matrix = matrix
-        self.slope = np.gradient(matrix, self.omega, axis=0)
         self.parts = parts
         self.extra_gm = extra_gm
+        self.center = None
+
+    def fit(self, center):
+        near = np.abs(self.omega - center) <= self.WINDOW
+        if near.sum() < 3 * self.DEGREE:
+            raise ValueError("too few admittance points around the mode")
+        x = (self.omega[near] - center) / self.WINDOW
+        basis = np.vander(x, self.DEGREE + 1, increasing=True)
+        flat = self.matrix[near].reshape(near.sum(), -1)
+        self.coefficients = np.linalg.lstsq(basis, flat, rcond=None)[0].reshape(self.DEGREE + 1, 4, 4)
+        self.center = center
 
     def chip(self, s):
-        omega = s.imag
-        pick = lambda table: np.array([[np.interp(omega, self.omega, table[:, row, column].real)
-                                        + 1j * np.interp(omega, self.omega, table[:, row, column].imag)
-                                        for column in range(4)] for row in range(4)])
-        # dY/ds = -j dY/dw on the axis
-        value = pick(self.matrix) + s.real * (-1j) * pick(self.slope)
+        # s / j is w - j sigma, so the fit in w continues to the whole plane
+        x = (s / 1j - self.center) / self.WINDOW
+        value = sum(coefficient * x**power for power, coefficient in enumerate(self.coefficients))
         value[3, 2] += self.extra_gm
         return value
 
@@ -175,15 +179,32 @@ class Network:
         total[1, 0] -= branch
         return np.linalg.det(total)
 
-    def pole(self, guess):
-        s = complex(guess)
+    def newton(self, s):
         for _ in range(100):
-            step = 1e-6 * abs(s)
-            value = self.determinant(s)
+            step = 1e-7 * abs(s)
             slope = (self.determinant(s + step) - self.determinant(s - step)) / (2 * step)
-            move = value / slope
+            move = self.determinant(s) / slope
+            # a damped step keeps Newton near the band it started in
+            if abs(move) > 0.05 * abs(s):
+                move *= 0.05 * abs(s) / abs(move)
             s -= move
-            if abs(move) < 1e-9 * abs(s):
+            if abs(move) < 1e-10 * abs(s):
+                return s
+        return None
+
+    def pole(self, guess):
+        """A pole near `guess`, the chip's fit renewed around each estimate until it stays put."""
+        s = complex(guess)
+        for _ in range(10):
+            if not self.omega[0] <= s.imag <= self.omega[-1]:
+                return None
+            self.fit(s.imag)
+            found = self.newton(s)
+            if found is None:
+                return None
+            moved = abs(found.imag - self.center)
+            s = found
+            if moved < 0.05 * self.WINDOW:
                 return s
         return None
 
@@ -202,7 +223,10 @@ def modes(network):
 
 def bisect(frequency, matrix, parts, pole, low, high):
     """The added transconductance at which the pole that starts at `pole` crosses the jw axis."""
-    unstable_low = Network(frequency, matrix, parts, low).pole(pole).real > 0
+    start = Network(frequency, matrix, parts, low).pole(pole)
+    if start is None:
+        sys.exit("osc_loop: a pole was lost while stepping gm")
+    unstable_low = start.real > 0
     for _ in range(30):
         middle = (low + high) / 2
         trial = Network(frequency, matrix, parts, middle).pole(pole)
@@ -217,16 +241,22 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="fast_hot")
     parser.add_argument("--trim", type=int, default=0)
+    parser.add_argument("--vdd", type=float, help="supply in place of the corner's own, for the crossings")
+    parser.add_argument("--temp", type=float, help="temperature in place of the corner's own")
     args = parser.parse_args()
-    entry = corner(args.corner)
-    frequency, matrix, operating = admittances(entry, args.trim)
+    entry = dict(corner(args.corner))
+    if args.vdd is not None:
+        entry["vdd"] = args.vdd
+    if args.temp is not None:
+        entry["temp"] = args.temp
+    frequency, matrix, supply = admittances(entry, args.trim)
     parts = offchip()
 
     carrier = np.argmin(abs(frequency - RESONATOR_GHZ * 1e9))
     gm = matrix[carrier, 3, 2].real
-    print(f"corner = {args.corner}, trim = {args.trim}")
+    print(f"corner = {args.corner}, vdd = {entry['vdd']}, temp = {entry['temp']}, trim = {args.trim}")
     print(f"gm_ms = {gm * 1e3:.2f}")
-    print(f"supply_ma = {operating['i_vdd'] * 1e3:.3f}")
+    print(f"supply_ma = {supply * 1e3:.3f}")
 
     # the core nodes with the pads hanging on them, the pins left open
     core = matrix[carrier]
@@ -246,7 +276,8 @@ def main():
     print(f"resonator_ghz = {resonator.imag / (2 * np.pi) / 1e9:.5f}")
     print(f"growth_tau_ns = {growth_ns:.1f}")
 
-    others = [pole for pole in poles[1:] if pole is not None]
+    # a pole further off the axis than the fit window lies beyond what the continuation can tell
+    others = [pole for pole in poles[1:] if pole is not None and -pole.real < Network.WINDOW]
     if not others:
         sys.exit("osc_loop: no parasitic mode found in the search band")
     worst = max(others, key=lambda pole: pole.real)

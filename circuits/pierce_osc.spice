@@ -3,7 +3,8 @@
 .subckt pierce_osc xi xo osc en nbias trim3 trim2 trim1 trim0 vdd vss
 
 * pad series resistors
-* About 3.8 ohm each (3.4 at res bcs) damps the bondwire mode up to about 30 mS.
+* About 3.8 ohm each (3.4 at res bcs) keeps the bondwire mode damped up to 29 mS
+* at fast_hot and trim 0, twice the start-up gm there.
 XRpi xi gate vss rppd w=60u l=0.6u
 XRpo xo osc vss rppd w=60u l=0.6u
 
@@ -38,22 +39,22 @@ XMuo osc enl vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8
 * C1 and C2
 * C1 is the larger (about 1.05 pF against 0.7 pF with pads and devices) for more swing
 * at xo from the same current. Their series value keeps the carrier near 2.478 GHz.
-XC1 gate vss cap_cmim w=16u l=16u
+XC1 gate vss cap_cmim w=15u l=15u
 XC2 osc vss cap_cmim w=19.5u l=19.5u
 
-* trim bank, binary, about 20 fF a step
+* trim bank, binary, 25 fF a step drawn and about 20 fF on less off
 * An off bit's switch drain is held at vdd by a weak long PMOS, so the xi swing
 * never forward-biases its junction and the pull-up adds no loss at the carrier.
-XCt3 gate t3 cap_cmim w=10.27u l=10.27u
+XCt3 gate t3 cap_cmim w=11.49u l=11.49u
 XMt3 t3 trim3 vss vss sg13_lv_nmos w=64u l=0.13u ng=16 as=10.8p ad=9.6p ps=77.4u pd=68.8u
 XMh3 t3 trim3 vdd vdd sg13_lv_pmos w=0.3u l=4u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
-XCt2 gate t2 cap_cmim w=7.25u l=7.25u
+XCt2 gate t2 cap_cmim w=8.11u l=8.11u
 XMt2 t2 trim2 vss vss sg13_lv_nmos w=32u l=0.13u ng=8 as=6p ad=4.8p ps=43u pd=34.4u
 XMh2 t2 trim2 vdd vdd sg13_lv_pmos w=0.3u l=4u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
-XCt1 gate t1 cap_cmim w=5.11u l=5.11u
+XCt1 gate t1 cap_cmim w=5.72u l=5.72u
 XMt1 t1 trim1 vss vss sg13_lv_nmos w=16u l=0.13u ng=4 as=3.6p ad=2.4p ps=25.8u pd=17.2u
 XMh1 t1 trim1 vdd vdd sg13_lv_pmos w=0.3u l=4u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
-XCt0 gate t0 cap_cmim w=3.6u l=3.6u
+XCt0 gate t0 cap_cmim w=4.03u l=4.03u
 XMt0 t0 trim0 vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.4p ad=1.2p ps=17.2u pd=8.6u
 XMh0 t0 trim0 vdd vdd sg13_lv_pmos w=0.3u l=4u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
 

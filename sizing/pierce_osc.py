@@ -23,6 +23,9 @@ MIRROR_FINGER_UM = 4.0
 CMIM_AREA_FF = 1.5
 CMIM_EDGE_FF = 0.04
 
+# the switches' off capacitance takes about a fifth of each drawn step
+TRIM_NOMINAL_FF = 25.0
+
 # rppd: sheet resistance and the resistance of both heads, in ohm um
 RPPD_SHEET = 260.0
 RPPD_HEADS = 70.0
@@ -100,8 +103,9 @@ def mirror(current):
 
 def capacitors(current):
     print("Capacitors (square cap_cmim, typical corner)")
+    print(f"  trim steps of {TRIM_NOMINAL_FF:g} fF drawn, about 20 fF on less off with the switches' own capacitance")
     for bit in range(4):
-        target = 20.0 * 2 ** bit
+        target = TRIM_NOMINAL_FF * 2 ** bit
         side = cmim_side(target)
         print(f"  trim bit {bit}: {target:4.0f} fF, side {side:.2f} um, switch w={8 * 2 ** bit}u l=0.13u")
     gm_pmos = current * GM_ID
