@@ -7,7 +7,7 @@ BUILD := build
 RTL_OUT := $(BUILD)/rtl
 
 .PHONY: all gmid sizing rtl rtl-bench calibrate startup sweep decide test pytest signoff \
-        ringdown osc-loop cal-60ff clean
+        ringdown osc-loop cal-60ff cal-peak84 clean
 
 all: gmid rtl
 
@@ -43,13 +43,25 @@ calibrate startup sweep decide: all
 
 # recorded runs too long for CI
 ringdown:
-	$(SIGNOFF) sim signoff/latos.toml ringdown --corner $(CORNER)
+	mkdir -p runs
+	$(PYTHON) benches/ringdown_q.py | tee runs/ringdown.txt
 
 osc-loop:
-	$(PYTHON) benches/osc_loop.py
+	mkdir -p runs
+	$(PYTHON) benches/osc_loop.py | tee runs/osc-loop.txt
 
+# 60 fF more on the tank moves the best code near 5, where the switch-on kicks are largest
 cal-60ff: all
-	$(SIGNOFF) sim signoff/latos.toml calibrate_60ff --corner $(CORNER)
+	mkdir -p runs
+	$(SIGNOFF) sim signoff/latos.toml calibrate --corner $(CORNER) --at tank_extra=60f \
+	  --out build/signoff/cal-60ff | tee runs/cal-60ff-$(CORNER).txt
+
+# capacitance that puts the tank peak near code 8.4, where a stale first sample would show
+PEAK84_EXTRA ?= 30f
+cal-peak84: all
+	mkdir -p runs
+	$(SIGNOFF) sim signoff/latos.toml calibrate --corner $(CORNER) --at tank_extra=$(PEAK84_EXTRA) \
+	  --out build/signoff/cal-peak84 | tee runs/cal-peak84-$(CORNER).txt
 
 # tests: the measurement package, then signoff on every configuration
 pytest:

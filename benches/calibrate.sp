@@ -25,6 +25,10 @@ Xres res_i res_o fbar
 Xcoil tank vdd_buf tank_coil
 Xpa tank vdd_buf pa_input
 
+* capacitance added to the tank by the recorded cases (make cal-60ff, make cal-peak84)
+.param tank_extra=0
+XCextra tank 0 cparasitic c={tank_extra}
+
 * trim at mid code
 Rtrim3 vdd_osc trim3 1k
 Rtrim2 trim2 0 1k

@@ -90,10 +90,11 @@ def lumped(gm, c1=1.0e-12, c2=0.7e-12, cgd=0.12e-12, gds=0.7e-3, pad=3.8, cpad=8
 
 def direct_poles(g, c):
     """Poles of the lumped chip closed by bondwires and the BVD model, by a full eigenvalue solution."""
-    size = 4 + 3 + 3
+    ra, rb, m1, m2 = 4, 5, 6, 7
+    inductors = [(0, ra, PARTS["bondwire.l1"]), (rb, 1, PARTS["bondwire.l1"]), (m1, m2, PARTS["fbar.lx"])]
+    size = 8 + len(inductors)
     big_g, big_c = np.zeros((size, size)), np.zeros((size, size))
     big_g[:4, :4], big_c[:4, :4] = g, c
-    ra, rb, m1 = 4, 5, 6
 
     def branch(matrix, a, b, value):
         matrix[a, a] += value
@@ -102,22 +103,16 @@ def direct_poles(g, c):
         matrix[b, a] -= value
 
     branch(big_g, ra, m1, 1 / PARTS["fbar.rx"])
+    branch(big_c, m2, rb, PARTS["fbar.cx"])
     branch(big_c, ra, rb, PARTS["fbar.cp"])
-    inductors = [(0, ra, PARTS["bondwire.l1"]), (rb, 1, PARTS["bondwire.l1"]), (m1, None, PARTS["fbar.lx"])]
-    # Lx and Cx in series: a node between them
-    big_g2, big_c2 = np.zeros((size + 1, size + 1)), np.zeros((size + 1, size + 1))
-    big_g2[:size, :size], big_c2[:size, :size] = big_g, big_c
-    middle = size
-    branch(big_c2, middle, rb, PARTS["fbar.cx"])
     for index, (a, b, value) in enumerate(inductors):
-        row = 7 + index
-        b = middle if b is None else b
-        big_g2[a, row] += 1
-        big_g2[b, row] -= 1
-        big_g2[row, a] += 1
-        big_g2[row, b] -= 1
-        big_c2[row, row] -= value
-    inverse = np.linalg.eigvals(np.linalg.solve(big_g2, big_c2))
+        row = 8 + index
+        big_g[a, row] += 1
+        big_g[b, row] -= 1
+        big_g[row, a] += 1
+        big_g[row, b] -= 1
+        big_c[row, row] -= value
+    inverse = np.linalg.eigvals(np.linalg.solve(big_g, big_c))
     poles = -1 / inverse[np.abs(inverse) > 1e-20]
     return poles[poles.imag > 0]
 
@@ -153,3 +148,15 @@ def test_admittances_fail_when_ngspice_writes_nothing(monkeypatch):
     monkeypatch.setattr(subprocess, "run", lambda *a, **k: subprocess.CompletedProcess(a, 0, "", ""))
     with pytest.raises(SystemExit):
         osc_loop.admittances(osc_loop.corner("tt"), 8)
+
+
+def test_model_rings_down_with_its_own_q():
+    result = subprocess.run([sys.executable, str(Path(ringdown_q.__file__))], capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "q_measured" in result.stdout
+
+
+def test_bondwire_mode_damped_at_fast_hot_with_trim_0():
+    result = subprocess.run([sys.executable, str(Path(osc_loop.__file__))], capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "bondwire_mode_damped = 1" in result.stdout
