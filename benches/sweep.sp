@@ -52,10 +52,9 @@ XBANK tank b3 b2 b1 b0 vdd_buf 0 cap_bank
 XCOIL tank vdd_buf tank_coil
 XPA tank vdd_buf pa_input
 
-* detector, loaded by a hold capacitor through a transmission-gate resistance
+* detector, loaded by a track-and-hold that tracks throughout
 XDET tank env on ibias vdd_cal 0 env_detector
-RTH env vhold 1k
-XCTH vhold 0 cap_cmim w=31.5u l=31.5u
+XTH env vhold on vdd_cal 0 track_hold
 
 .tran 10p 2000n 0 10p
 .save v(xo) v(tank) v(env) v(vhold) i(VBUF) v(vdd_buf)

@@ -61,10 +61,13 @@ Xclk4 clkd clk3 vdd vss sg13g2_inv_2
 XM0 tail clkd vss vss sg13_lv_nmos w=10u l=0.13u ng=4 as=2.65p ad=1.9p ps=17.1u pd=11.5u
 
 * cross-coupled latch
-XM3 outp outn xp vss sg13_lv_nmos w=4u l=0.25u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-XM4 outn outp xn vss sg13_lv_nmos w=4u l=0.25u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-XM5 outp outn vdd vdd sg13_lv_pmos w=4u l=0.25u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-XM6 outn outp vdd vdd sg13_lv_pmos w=4u l=0.25u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+* Drawn at 4 um2 a device. The floating gates are kicked down near threshold when the tail falls,
+* so the pair has little gain and the latch's own mismatch reached the input at several mV.
+* A longer latch (12/0.75) was too slow to regenerate at slow_cold.
+XM3 outp outn xp vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+XM4 outn outp xn vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+XM5 outp outn vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+XM6 outn outp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
 
 * reset to vdd with clk low
 XM7 outp clkd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u

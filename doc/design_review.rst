@@ -24,8 +24,9 @@ Findings
        critical gm is under 1 mS without loss. It grows within a nanosecond and takes the inverter
        before the resonator's mode can start.
      - serious
-     - About 3.5 ohm of ``rppd`` in series at each pad, with the bondwires modelled lossless. The
-       mode then decays up to a gm of about 30 mS.
+     - About 3.8 ohm of ``rppd`` in series at each pad, with the bondwires modelled lossless. The
+       mode decays up to 28.8 mS at fast_hot with trim 0, twice the start-up gm there but under the
+       30 mS that the plan budgeted.
      - Row ``osc_mode`` (``startup.freq_ghz`` between fs and fp at every corner), and
        ``make osc-loop``, the loop-gain check of the small-signal network at fast_hot with trim 0.
    * - 2
@@ -33,7 +34,8 @@ Findings
        growth needs about ten time constants and start-up misses 1 us at slow_cold and fast_hot.
      - serious
      - xi and xo are held at vdd while disabled with the NMOS foot open, so enabling drops xo by
-       about vdd in 0.2 ns.
+       about vdd in 0.2 ns. xi follows xo down through Cp, so the kick seeds 0.2 to 0.28 mA rather
+       than 0.5 mA, and the swing still settles within 0.5 us at every corner.
      - Row ``osc_startup``, and ``startup.motional_ma``, the seeded motional current.
    * - 3
      - At the swap each comparator gate, still charged to one sample, lands on the other hold
@@ -57,7 +59,8 @@ Findings
      - major
      - Off drains held at vdd/2, gate edges slowed to about 2 ns, and the kick counted in the
        detector's settling.
-     - Row ``cal_loss``, and ``make cal-60ff``, the calibration with 60 fF added to the tank.
+     - Row ``cal_loss``, and ``make cal-60ff``, the calibration with 60 fF added to the tank
+       (recorded in ``runs/``: best code 7 rather than 5 in this design, frozen on it).
    * - 6
      - With C1 and C2 at 0.6 pF the carrier sits on the 2.4835 GHz band edge.
      - major
@@ -88,7 +91,8 @@ Findings
      - serious
      - Over the last four clocks of the wait both holds track and the crossbar is closed straight,
        so the gates start at the envelope. The crossbar opens before the first hold.
-     - Row ``cal_loss``. A calibrate case with the tank peak near code 8.4 is still to be added.
+     - Row ``cal_loss_peak84`` of the project's own configuration, ``calibrate`` with 30 fF added
+       to the tank so that its peak sits near code 8.4, and ``make cal-peak84``.
    * - 11
      - ``best_amplitude`` and ``bank_range`` must hold for the extracted core, but they read the
        schematic ``sweep``, which misses the wiring resistance and the 30 to 60 fF of extracted

@@ -23,9 +23,13 @@ print(card("input nmos", width, length, 8))
 # tail: at vgs = vdd it carries several mA, so evaluation takes well under 2 ns
 print(card("tail nmos", 10, 0.13, 4))
 
-# latch: L = 0.25 um halves the length-mismatch term of minimum devices
-print(card("latch nmos", 4, 0.25, 2))
-print(card("latch pmos", 4, 0.25, 2))
+# latch: the input pair is close to subthreshold once the floating gates are kicked down, so the
+# latch's own mismatch reaches the input with little gain. 4 um2 a device halves it against
+# 1 um2; 9 um2 regenerated too slowly at slow_cold to decide within the strobe.
+latch_area = 8 * 0.5
+print(f"latch: {latch_area:.0f} um2, sigma(vt) {sqrt(2) * NMOS_AVT_MV_UM / sqrt(latch_area):.2f} mV at the latch")
+print(card("latch nmos", 8, 0.5, 2))
+print(card("latch pmos", 8, 0.5, 2))
 
 # reset: outputs, input drains and tail to vdd
 print(card("reset pmos (outputs)", 2, 0.13, 1))

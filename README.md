@@ -27,7 +27,39 @@ The tank therefore lands on the carrier whatever the corner or the wiring adds.
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic with estimated wire loads (no block is drawn yet), taken from
+one `signoff run signoff/latos.toml` of commit 31de759 in a clean clone (`.ci/run`, 2026-12-20)
+unless the row names another run. The typical corner is tt, 1.2 V, 27 C; slow_cold is ss, 1.08 V,
+0 C with worst-case resistors and capacitors; fast_hot is ff, 1.32 V, 70 C with best-case ones.
+
+| Row | Figure | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|---|
+| `osc_startup` | swing 1 us after enable, off its final value | at most 10 % | 0.0009 % | 0.0055 % | 0.0008 % |
+| `osc_mode` | carrier frequency | 2.4403 to 2.4940 GHz | 2.4718 GHz | 2.4713 GHz | 2.4724 GHz |
+| `main_tt`, `main` | PA-input amplitude after calibration, whole circuit | at least 250 mV | 420.9 mV | 345.7 mV | 426.8 mV |
+| `cal_time` | code frozen after calibration start | at most 1.2 us | 0.22 us | 0.22 us | 0.42 us |
+| `cal_loss` | calibrated amplitude below the best fixed code | at most 3 % | 0 % | 0 % | 0 % |
+| `power` | oscillator and buffer power after calibration | at most 2.5 mW | 1.36 mW | | |
+| `best_amplitude` | best fixed-code amplitude (schematic, extracted pending) | at least 250 mV | 432.7 mV | 359.4 mV | 433.7 mV |
+| `bank_range` | best code (schematic, extracted pending) | 1 to 14 | 9 | 8 | 11 |
+| `freq_pull` (stretch) | carrier shift across the 16 codes | at most 20 ppm | 5.8 ppm | 2.5 ppm | 14.7 ppm |
+| `decision` | resolved amplitude step, 30 mismatch samples at tt | at most 7.5 mV | 5.62 mV worst of 30 (1) | 1.41 mV (2) | 1.40 mV (2) |
+| `logic_bench`, `logic_cases`, `logic_reset` | self-checking logic testbench in Icarus | 0 failures, 1000 runs, 0 unknown | 0, 1000, 0 | | |
+
+(1) `signoff sim signoff/latos.toml decide --samples 30` with the comparator's latch at 8 um by
+0.5 um, the change that followed the whole run (`doc/notes/comparator-latch-offset.md`); the run of
+commit 31de759 had missed one sample. (2) The same bench with nominal devices, `--samples 0`.
+
+The calibrated code is the best fixed code at every corner:
+
+![Fixed-code sweep and calibrated code at the three corners](doc/plots/calibration.png)
+
+The plot is made by `doc/plots/make_plots.py` from the post-processing logs of the same run.
+The model rows (`phase_noise`, `cal_yield`, `model_agreement`) and the logic flow rows are not
+built yet and stand in `signoff/pending`. One `calibrate` corner takes about 20 to 25 minutes on one
+core of this machine (10 ps steps over 2.56 us with about 170 PSP transistors), so the bench has a
+60-minute time-out. A whole `signoff run` took about 28 minutes on 8 cores.
+
 
 ## Running it
 
