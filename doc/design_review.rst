@@ -91,8 +91,9 @@ Findings
      - serious
      - Over the last four clocks of the wait both holds track and the crossbar is closed straight,
        so the gates start at the envelope. The crossbar opens before the first hold.
-     - Row ``cal_loss_peak84`` of the project's own configuration, ``calibrate`` with 30 fF added
-       to the tank so that its peak sits near code 8.4, and ``make cal-peak84``.
+     - ``make cal-peak84``, ``calibrate`` with 30 fF added to the tank so that its peak sits near
+       code 8.4 (recorded in ``runs/``: frozen on code 8, the best fixed code). The case held, so
+       it stays a recorded run and adds no 25-minute corner to CI.
    * - 11
      - ``best_amplitude`` and ``bank_range`` must hold for the extracted core, but they read the
        schematic ``sweep``, which misses the wiring resistance and the 30 to 60 fF of extracted
