@@ -28,9 +28,9 @@ The tank therefore lands on the carrier whatever the corner or the wiring adds.
 ## Results
 
 All figures are from the schematic with estimated wire loads (no block is drawn yet), taken from
-one `signoff run signoff/latos.toml` of commit 31de759 in a clean clone (`.ci/run`, 2026-12-20)
-unless the row names another run. The typical corner is tt, 1.2 V, 27 C; slow_cold is ss, 1.08 V,
-0 C with worst-case resistors and capacitors; fast_hot is ff, 1.32 V, 70 C with best-case ones.
+one `signoff run signoff/latos.toml` of commit 3632bc4 in a clean clone (`.ci/run`, 2026-12-20).
+The typical corner (tt) is 1.2 V and 27 C. The corner slow_cold is ss at 1.08 V and 0 C with
+worst-case resistors and capacitors, and fast_hot is ff at 1.32 V and 70 C with best-case ones.
 
 | Row | Figure | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
@@ -43,12 +43,13 @@ unless the row names another run. The typical corner is tt, 1.2 V, 27 C; slow_co
 | `best_amplitude` | best fixed-code amplitude (schematic, extracted pending) | at least 250 mV | 432.7 mV | 359.4 mV | 433.7 mV |
 | `bank_range` | best code (schematic, extracted pending) | 1 to 14 | 9 | 8 | 11 |
 | `freq_pull` (stretch) | carrier shift across the 16 codes | at most 20 ppm | 5.8 ppm | 2.5 ppm | 14.7 ppm |
-| `decision` | resolved amplitude step, 30 mismatch samples at tt | at most 7.5 mV | 5.62 mV worst of 30 (1) | 1.41 mV (2) | 1.40 mV (2) |
+| `decision` | resolved amplitude step, worst of 30 mismatch samples | at most 7.5 mV | 5.62 mV | | |
+| `decision_corners` | the same, nominal devices | at most 7.5 mV | 1.40 mV | 1.41 mV | 1.40 mV |
+| `swapped_gain` | difference seen through the swapped crossbar | at least 0.9 | 0.914 | 0.924 | 0.904 |
 | `logic_bench`, `logic_cases`, `logic_reset` | self-checking logic testbench in Icarus | 0 failures, 1000 runs, 0 unknown | 0, 1000, 0 | | |
 
-(1) `signoff sim signoff/latos.toml decide --samples 30` with the comparator's latch at 8 um by
-0.5 um, the change that followed the whole run (`doc/notes/comparator-latch-offset.md`); the run of
-commit 31de759 had missed one sample. (2) The same bench with nominal devices, `--samples 0`.
+The rows `decision_corners` and `swapped_gain` are the project's own. They run `decide` at every
+corner, since the locked `decision` row draws its mismatch samples at tt alone.
 
 The calibrated code is the best fixed code at every corner:
 
@@ -58,7 +59,9 @@ The plot is made by `doc/plots/make_plots.py` from the post-processing logs of t
 The model rows (`phase_noise`, `cal_yield`, `model_agreement`) and the logic flow rows are not
 built yet and stand in `signoff/pending`. One `calibrate` corner takes about 20 to 25 minutes on one
 core of this machine (10 ps steps over 2.56 us with about 170 PSP transistors), so the bench has a
-60-minute time-out. A whole `signoff run` took about 28 minutes on 8 cores.
+60-minute time-out. The whole `signoff run` of that commit took 30 minutes on 8 cores (1598 s for
+the rows, with the three `calibrate` corners setting the pace, and 213 s for the planted fault), so
+CI runs about a minute over its 30-minute aim.
 
 
 ## Running it

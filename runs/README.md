@@ -2,7 +2,9 @@
 
 Runs too long for CI, or kept as evidence for the plan review, are make targets that write their
 output here with `tee`. Each file is the plain output of its target, failures included, and is
-rewritten whenever the target runs again.
+rewritten whenever the target runs again. The two calibration records were made at tt with the
+circuits of commit 31de759, before the comparator's latch was enlarged. The ring-down and loop
+records do not involve the comparator.
 
 | File | Target | What it shows |
 |---|---|---|
