@@ -50,7 +50,8 @@ osc-loop:
 	mkdir -p runs
 	$(PYTHON) benches/osc_loop.py | tee runs/osc-loop.txt
 
-# 60 fF more on the tank moves the best code near 5, where the switch-on kicks are largest
+# 60 fF more on the tank moves the best code from 9 to 7 at tt, so the climb turns back from
+# code 9 to code 7, the change with the largest switch-on kick
 cal-60ff: all
 	mkdir -p runs
 	$(SIGNOFF) sim signoff/latos.toml calibrate --corner $(CORNER) --at tank_extra=60f \

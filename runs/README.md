@@ -10,5 +10,5 @@ records do not involve the comparator.
 |---|---|---|
 | `ringdown.txt` | `make ringdown` | the resonator model rings down with its own Q under the RF benches' integration settings |
 | `osc-loop.txt` | `make osc-loop` | poles of the oscillator's small-signal network at fast_hot with trim 0, bondwire mode damped |
-| `cal-60ff-tt.txt` | `make cal-60ff` | calibration with 60 fF added to the tank, best code near 5 |
+| `cal-60ff-tt.txt` | `make cal-60ff` | calibration with 60 fF added to the tank, best code moved from 9 to 7 |
 | `cal-peak84-tt.txt` | `make cal-peak84` | calibration with the tank peak moved near code 8.4 |
