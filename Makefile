@@ -1,15 +1,17 @@
 # LATOS build, benches and tests
 PYTHON ?= python3
+# KLayout's Python, which holds the kit's PCells and gdstk
+PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
 CORNER ?= tt
 
 BUILD := build
 RTL_OUT := $(BUILD)/rtl
 
-.PHONY: all gmid sizing rtl rtl-bench calibrate startup sweep decide test pytest signoff \
-        ringdown osc-loop cal-60ff cal-peak84 clean
+.PHONY: all gmid sizing rtl rtl-bench layout layout-plot calibrate startup sweep decide core-sweep test pytest signoff \
+        ringdown osc-loop cal-60ff cal-peak84 crossings cal-crossing clean
 
-all: gmid rtl
+all: gmid rtl layout
 
 # gm/ID tables from the kit's models
 gmid: $(BUILD)/gmid/sg13_lv_nmos_tt.csv
@@ -37,18 +39,46 @@ $(RTL_OUT)/tb_latos_cal: rtl/latos_cal.sv rtl/tb_latos_cal.sv
 rtl-bench: $(RTL_OUT)/tb_latos_cal
 	vvp -n $(RTL_OUT)/tb_latos_cal
 
+# drawn core: tuned_buffer, cap_bank and env_detector
+layout:
+	$(PYTHON_EXE) layout/core.py --out $(BUILD)/gds
+
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py --gds $(BUILD)/gds --out doc/plots/core_layout.png
+
 # one bench at one corner while designing
 calibrate startup sweep decide: all
 	$(SIGNOFF) sim signoff/latos.toml $@ --corner $(CORNER)
 
-# recorded runs too long for CI
+core-sweep: all
+	$(SIGNOFF) sim signoff/core.toml core_sweep --corner $(CORNER)
+
+# recorded runs too long for CI, or kept as evidence
 ringdown:
 	mkdir -p runs
-	$(PYTHON) benches/ringdown_q.py | tee runs/ringdown.txt
+	$(SIGNOFF) sim signoff/latos.toml ringdown --corner tt --out build/signoff/ringdown | tee runs/ringdown.txt
 
 osc-loop:
 	mkdir -p runs
-	$(PYTHON) benches/osc_loop.py | tee runs/osc-loop.txt
+	$(SIGNOFF) sim signoff/latos.toml osc_poles --corner tt,slow_cold,fast_hot --out build/signoff/osc-loop \
+	  | tee runs/osc-loop.txt
+
+# The crossings that the specification's ranges allow, one bench at a time, so that a failing
+# bench still leaves the others' records.
+CROSSINGS := fast_hot_low,slow_cold_fast_passives,fast_hot_slow_passives
+crossings: all
+	mkdir -p runs
+	for bench in startup osc_poles sweep decide; do \
+	  $(SIGNOFF) sim benches/crossings.toml $$bench --corner $(CROSSINGS) -j 3 \
+	    --out build/signoff/crossings-$$bench | tee runs/crossings-$$bench.txt; \
+	done
+
+# calibration at the worst crossing, the one with the lowest best-code amplitude in sweep
+CROSSING ?= fast_hot_low
+cal-crossing: all
+	mkdir -p runs
+	$(SIGNOFF) sim benches/crossings.toml calibrate --corner $(CROSSING) \
+	  --out build/signoff/cal-crossing | tee runs/cal-crossing-$(CROSSING).txt
 
 # 60 fF more on the tank moves the best code from 9 to 7 at tt, so the climb turns back from
 # code 9 to code 7, the change with the largest switch-on kick

@@ -5,44 +5,23 @@ import os
 import re
 import subprocess
 import sys
-import tempfile
-import tomllib
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-LIMITS = ROOT / "signoff" / "latos.limits.toml"
 PORTS = ["xi", "xo", "xosc.gate", "osc"]
 RESONATOR_GHZ = 2.48
 SEARCH_GHZ = (4.0, 30.0)
 GRID_MHZ = 10.0
-BUDGET_GM_MS = 30.0
 
 
-def corner(name):
-    table = tomllib.loads(LIMITS.read_text())
-    for entry in table["corner"]:
-        if entry["name"] == name:
-            return entry
-    sys.exit(f"osc_loop: no corner {name} in {LIMITS.relative_to(ROOT)}")
-
-
-def kit_lines(entry):
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        sys.exit("osc_loop: PDK_ROOT is not set")
-    models = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
-    process = entry["process"]
-    sections = {
-        "MOSlv": f"mos_{process}",
-        "RES": f"res_{entry.get('res', 'typ')}",
-        "CAP": f"cap_{entry.get('cap', 'typ')}",
-    }
-    lines = [f".lib {models}/corner{name}.lib {section}" for name, section in sections.items()]
-    lines += [f".include {root}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"]
-    lines += [f".temp {entry['temp']}", f".param vdd={entry['vdd']}"]
-    return lines, models.parent / "osdi"
+def signoff_files():
+    """The kit header and cell netlist that signoff writes for this corner."""
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
+    if missing := [name for name in names if not os.environ.get(name)]:
+        sys.exit(f"osc_loop: {', '.join(missing)} not set; run it as signoff's osc_poles bench")
+    return [Path(os.environ[name]) for name in names]
 
 
 def trim_sources(code):
@@ -52,7 +31,6 @@ def trim_sources(code):
 def osc_load():
     """The oscillator's load: the tuned buffer with its tank coil and the PA input."""
     return [
-        f".include {ROOT}/circuits/tuned_buffer.spice",
         "Vbuf vdd_buf 0 {vdd}",
         "Xbuffer osc tank en ibias vdd_buf 0 tuned_buffer",
         "Xcoil tank vdd_buf tank_coil",
@@ -60,11 +38,10 @@ def osc_load():
     ]
 
 
-def deck(entry, code, start_ghz, stop_ghz, points):
-    kit, _ = kit_lines(entry)
-    lines = ["* pierce_osc port admittances", *kit]
-    lines += [f".include {ROOT}/circuits/bias_ref.spice", f".include {ROOT}/circuits/pierce_osc.spice",
-              f".include {ROOT}/models/offchip.spice"]
+def deck(code, start_ghz, stop_ghz, points):
+    header, netlist, _ = signoff_files()
+    lines = ["* pierce_osc port admittances", f".include {header}", f".include {netlist}",
+             f".include {ROOT}/models/offchip.spice"]
     lines += ["Vdd vdd 0 {vdd}", "Iref 0 ibias 10u", "Xbias ibias 0 bias_ref", "Ven en 0 {vdd}",
               "Xosc xi xo osc en ibias trim3 trim2 trim1 trim0 vdd 0 pierce_osc",
               "Xpadi xi 0 pad", "Xpado xo 0 pad", *trim_sources(code), *osc_load()]
@@ -81,23 +58,20 @@ def deck(entry, code, start_ghz, stop_ghz, points):
     return "\n".join(lines) + "\n"
 
 
-def admittances(entry, code):
+def admittances(code):
     """Y(f) between xi, xo, the inverter's gate and its output, with pads and load in place."""
     start, stop = 1.0, SEARCH_GHZ[1] + 1.0
     points = int(round((stop - start) * 1000 / GRID_MHZ)) + 1
-    _, osdi = kit_lines(entry)
-    with tempfile.TemporaryDirectory() as scratch:
-        work = Path(scratch)
-        init = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {path}" for path in sorted(osdi.glob("*.osdi"))]
-        (work / ".spiceinit").write_text("\n".join(init) + "\n")
-        (work / "ports.sp").write_text(deck(entry, code, start, stop, points))
-        environment = dict(os.environ, SPICE_USERINIT_DIR=str(work))
-        result = subprocess.run(["ngspice", "-b", "ports.sp"], cwd=work, capture_output=True, text=True, env=environment)
-        missing = [name for name in ["op.txt"] + [f"port{index}.txt" for index in range(len(PORTS))] if not (work / name).exists()]
-        if result.returncode != 0 or missing or re.search(r"(?m)^Error", result.stdout + result.stderr):
-            sys.exit(f"osc_loop: ngspice failed\n{result.stdout[-3000:]}{result.stderr[-3000:]}")
-        operating = np.loadtxt(work / "op.txt", ndmin=2)[0]
-        columns = [np.loadtxt(work / f"port{index}.txt", ndmin=2) for index in range(len(PORTS))]
+    _, _, work = signoff_files()
+    for name in ["op.txt"] + [f"port{index}.txt" for index in range(len(PORTS))]:
+        (work / name).unlink(missing_ok=True)
+    (work / "ports.sp").write_text(deck(code, start, stop, points))
+    result = subprocess.run(["ngspice", "-b", "ports.sp"], cwd=work, capture_output=True, text=True)
+    missing = [name for name in ["op.txt"] + [f"port{index}.txt" for index in range(len(PORTS))] if not (work / name).exists()]
+    if result.returncode != 0 or missing or re.search(r"(?m)^Error", result.stdout + result.stderr):
+        sys.exit(f"osc_loop: ngspice failed\n{result.stdout[-3000:]}{result.stderr[-3000:]}")
+    operating = np.loadtxt(work / "op.txt", ndmin=2)[0]
+    columns = [np.loadtxt(work / f"port{index}.txt", ndmin=2) for index in range(len(PORTS))]
     frequency = columns[0][:, 0]
     matrix = np.zeros((len(frequency), len(PORTS), len(PORTS)), complex)
     for column, data in enumerate(columns):
@@ -239,22 +213,14 @@ def bisect(frequency, matrix, parts, pole, low, high):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default="fast_hot")
     parser.add_argument("--trim", type=int, default=0)
-    parser.add_argument("--vdd", type=float, help="supply in place of the corner's own, for the crossings")
-    parser.add_argument("--temp", type=float, help="temperature in place of the corner's own")
     args = parser.parse_args()
-    entry = dict(corner(args.corner))
-    if args.vdd is not None:
-        entry["vdd"] = args.vdd
-    if args.temp is not None:
-        entry["temp"] = args.temp
-    frequency, matrix, supply = admittances(entry, args.trim)
+    frequency, matrix, supply = admittances(args.trim)
     parts = offchip()
 
     carrier = np.argmin(abs(frequency - RESONATOR_GHZ * 1e9))
     gm = matrix[carrier, 3, 2].real
-    print(f"corner = {args.corner}, vdd = {entry['vdd']}, temp = {entry['temp']}, trim = {args.trim}")
+    print(f"trim = {args.trim}")
     print(f"gm_ms = {gm * 1e3:.2f}")
     print(f"supply_ma = {supply * 1e3:.3f}")
 
@@ -281,19 +247,16 @@ def main():
     if not others:
         sys.exit("osc_loop: no parasitic mode found in the search band")
     worst = max(others, key=lambda pole: pole.real)
-    for pole in sorted(others, key=lambda pole: pole.imag):
-        print(f"mode_ghz = {pole.imag / (2 * np.pi) / 1e9:.3f}, decay_per_ns = {-pole.real / 1e9:.3f}")
+    for number, pole in enumerate(sorted(others, key=lambda pole: pole.imag)):
+        print(f"mode{number}_ghz = {pole.imag / (2 * np.pi) / 1e9:.3f}")
+        print(f"mode{number}_decay_per_ns = {-pole.real / 1e9:.3f}")
 
     critical = gm + bisect(frequency, matrix, parts, resonator, -gm, 0.0)
     print(f"gm_crit_ms = {critical * 1e3:.2f}")
     limit_ms = (gm + bisect(frequency, matrix, parts, worst, 0.0, 0.1)) * 1e3
     print(f"damped_up_to_gm_ms = {limit_ms:.1f}")
-
-    damped = worst.real < 0
-    print(f"bondwire_mode_damped = {int(damped)}")
-    if limit_ms < BUDGET_GM_MS:
-        print(f"note: the parasitic mode is damped only up to {limit_ms:.1f} mS, under the {BUDGET_GM_MS:.0f} mS budget")
-    return 0 if damped else 1
+    print(f"bondwire_mode_damped = {int(worst.real < 0)}")
+    return 0
 
 
 if __name__ == "__main__":

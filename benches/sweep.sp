@@ -1,7 +1,12 @@
-* LATOS sweep: tank amplitude over the 16 bank codes
+* LATOS sweep: tank amplitude over the 16 bank codes, with the detector on and then off
 .include models/offchip.spice
 
-.param tstart=1200n dwell=50n tedge=0.2n
+* Codes 0 to 15 step twice. From tone to tone + 16 dwell_on the detector runs and its hold
+* tracks, as during calibration. Both then power down, as after done, and from tsecond the codes
+* step again with the longer dwell_off, which leaves room for the frequency fit. The extra
+* dwell at code 0 lets the oscillator recover from the step from code 15.
+.param ton=1200n dwell_on=50n toff={ton + 16*dwell_on} dwell_off=100n tedge=0.2n tskew=50p
+.param tsecond={toff + dwell_off}
 
 * supplies
 VBUF vdd_buf 0 {vdd}
@@ -25,18 +30,25 @@ VT1 trim1 0 0
 VT0 trim0 0 0
 XOSC xi xo osc en ibias trim3 trim2 trim1 trim0 vdd_osc 0 pierce_osc
 
-* enables
+* enables: oscillator and buffer from 5 ns, detector and hold until toff
 VEN en_src 0 pwl(0 0 5n 0 5.2n {vdd})
 REN en_src en_in 1k
 XBEN en en_in vdd_dig 0 sg13g2_buf_1
-RON en_src on_in 1k
+VON on_src 0 pwl(0 0 5n 0 5.2n {vdd} {toff} {vdd} {toff + tedge} 0)
+RON on_src on_in 1k
 XBON on on_in vdd_dig 0 sg13g2_buf_1
 
-* code, bit b high in window k when (k >> b) & 1
-VB0 s0 0 pulse(0 {vdd} {tstart+dwell} {tedge} {tedge} {dwell-tedge} {2*dwell})
-VB1 s1 0 pulse(0 {vdd} {tstart+2*dwell} {tedge} {tedge} {2*dwell-tedge} {4*dwell})
-VB2 s2 0 pulse(0 {vdd} {tstart+4*dwell} {tedge} {tedge} {4*dwell-tedge} {8*dwell})
-VB3 s3 0 pulse(0 {vdd} {tstart+8*dwell} {tedge} {tedge} {8*dwell-tedge} {16*dwell})
+* code, bit b high in window k when (k >> b) & 1, once in each pass. Each bit is 50 ps
+* later than the one below. Coincident edges of two pulse sources met within 1e-22 s and
+* stopped the transient with a timestep too small.
+VB0A s0 m0 pulse(0 {vdd} {ton + dwell_on} {tedge} {tedge} {dwell_on - tedge} {2*dwell_on} 8)
+VB1A s1 m1 pulse(0 {vdd} {ton + 2*dwell_on + 1*tskew} {tedge} {tedge} {2*dwell_on - tedge} {4*dwell_on} 4)
+VB2A s2 m2 pulse(0 {vdd} {ton + 4*dwell_on + 2*tskew} {tedge} {tedge} {4*dwell_on - tedge} {8*dwell_on} 2)
+VB3A s3 m3 pulse(0 {vdd} {ton + 8*dwell_on + 3*tskew} {tedge} {tedge} {8*dwell_on - tedge} {16*dwell_on} 1)
+VB0B m0 0 pulse(0 {vdd} {tsecond + dwell_off} {tedge} {tedge} {dwell_off - tedge} {2*dwell_off} 8)
+VB1B m1 0 pulse(0 {vdd} {tsecond + 2*dwell_off + 1*tskew} {tedge} {tedge} {2*dwell_off - tedge} {4*dwell_off} 4)
+VB2B m2 0 pulse(0 {vdd} {tsecond + 4*dwell_off + 2*tskew} {tedge} {tedge} {4*dwell_off - tedge} {8*dwell_off} 2)
+VB3B m3 0 pulse(0 {vdd} {tsecond + 8*dwell_off + 3*tskew} {tedge} {tedge} {8*dwell_off - tedge} {16*dwell_off} 1)
 RB0 s0 i0 1k
 RB1 s1 i1 1k
 RB2 s2 i2 1k
@@ -52,92 +64,17 @@ XBANK tank b3 b2 b1 b0 vdd_buf 0 cap_bank
 XCOIL tank vdd_buf tank_coil
 XPA tank vdd_buf pa_input
 
-* detector, loaded by a track-and-hold that tracks throughout
+* detector with one track-and-hold as its load
 XDET tank env on ibias vdd_cal 0 env_detector
 XTH env vhold on vdd_cal 0 track_hold
 
-.tran 10p 2000n 0 10p
-.save v(xo) v(tank) v(env) v(vhold) i(VBUF) v(vdd_buf)
+.tran 10p {tsecond + 16*dwell_off} 0 10p
 
 .control
+save v(xo) v(tank) v(vhold) i(vbuf) v(b0) v(b1) v(b2) v(b3)
++ v(xbank.d0) v(xbank.d1) v(xbank.d2) v(xbank.d3)
 run
-meas tran vsup AVG v(vdd_buf) from=100n to=200n
-
-* per code: tank amplitude late in the window, envelope at 40 ns and at the end,
-* carrier frequency over 89 cycles
-let t0 = 1200e-9
-let tw = 50e-9
-let amps = vector(16)
-let env40 = vector(16)
-let envfin = vector(16)
-let ibuf = vector(16)
-let peaks = vector(16)
-let freqs = vector(16)
-let k = 0
-while k < 16
-  let ta = t0 + k*tw + 30e-9
-  let tb = t0 + k*tw + 48e-9
-  meas tran pp PP v(tank) from=$&ta to=$&tb
-  meas tran top MAX v(tank) from=$&ta to=$&tb
-  meas tran isup AVG i(VBUF) from=$&ta to=$&tb
-  let te1 = t0 + k*tw + 39.6e-9
-  let te2 = t0 + k*tw + 40.4e-9
-  meas tran e40 AVG v(vhold) from=$&te1 to=$&te2
-  let te1 = t0 + k*tw + 48.8e-9
-  let te2 = t0 + k*tw + 49.6e-9
-  meas tran efin AVG v(vhold) from=$&te1 to=$&te2
-  let tf1 = t0 + k*tw + 10e-9
-  meas tran per TRIG v(xo) VAL=$&vsup/2 RISE=1 TD=$&tf1 TARG v(xo) VAL=$&vsup/2 RISE=90 TD=$&tf1
-  let freqs[k] = 89/per
-  let amps[k] = pp/2
-  let env40[k] = e40
-  let envfin[k] = efin
-  let ibuf[k] = -isup
-  let peaks[k] = top - vsup
-  let ampmv = pp/2*1000
-  echo "amp_c$&k = $&ampmv"
-  let k = k + 1
-end
-
-* best code
-let best = vecmax(amps)
-let bestk = 0
-let k = 0
-while k < 16
-  if amps[k] = best
-    let bestk = k
-  end
-  let k = k + 1
-end
-
-* envelope gain near the peak, against the lowest code within 80 % of it.
-* The detector follows the positive peak, which the second harmonic of the
-* class AB drain current moves away from half the peak-to-peak swing.
-let lowk = bestk
-let k = 0
-while k < 16
-  if amps[k] >= 0.8*best
-    if amps[k] < amps[lowk]
-      let lowk = k
-    end
-  end
-  let k = k + 1
-end
-let gain = (envfin[bestk] - envfin[lowk])/(peaks[bestk] - peaks[lowk])
-let gainpp = (envfin[bestk] - envfin[lowk])/(amps[bestk] - amps[lowk])
-
-let settle = vecmax(abs(env40 - envfin))*1000
-let shift = (vecmax(freqs) - vecmin(freqs))/mean(freqs)*1e6
-let bestmv = best*1000
-let pmw = ibuf[bestk]*vsup*1000
-let envmv = envfin[bestk]*1000
-echo "best_mv = $&bestmv"
-echo "best_code = $&bestk"
-echo "shift_ppm = $&shift"
-echo "buffer_power_mw = $&pmw"
-echo "env_gain = $&gain"
-echo "env_gain_pp = $&gainpp"
-echo "env_mv = $&envmv"
-echo "env_settle_mv = $&settle"
+set filetype=binary
+write sweep.raw
 .endc
 .end

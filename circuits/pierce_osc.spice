@@ -3,10 +3,10 @@
 .subckt pierce_osc xi xo osc en nbias trim3 trim2 trim1 trim0 vdd vss
 
 * pad series resistors
-* About 3.8 ohm each (3.4 at res bcs) keeps the bondwire mode damped up to 29 mS
-* at fast_hot and trim 0, twice the start-up gm there.
-XRpi xi gate vss rppd w=60u l=0.6u
-XRpo xo osc vss rppd w=60u l=0.6u
+* Drawn 0.7 um long, they keep the bondwire mode damped up to 32 mS at fast_hot and
+* trim 0, over twice the start-up gm there. At 0.6 um the limit was 28.8 mS.
+XRpi xi gate vss rppd w=60u l=0.7u
+XRpo xo osc vss rppd w=60u l=0.7u
 
 * feedback, 56 kohm: fast enough to settle the bias within the start-up budget
 XRfb osc gate vss rppd w=0.5u l=110u

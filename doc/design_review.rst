@@ -24,11 +24,12 @@ Findings
        critical gm is under 1 mS without loss. It grows within a nanosecond and takes the inverter
        before the resonator's mode can start.
      - serious
-     - About 3.8 ohm of ``rppd`` in series at each pad, with the bondwires modelled lossless. The
-       mode decays up to 28.8 mS at fast_hot with trim 0, twice the start-up gm there but under the
-       30 mS that the plan budgeted.
-     - Row ``osc_mode`` (``startup.freq_ghz`` between fs and fp at every corner), and
-       ``make osc-loop``, the loop-gain check of the small-signal network at fast_hot with trim 0.
+     - A short ``rppd`` (60 by 0.7 um) in series at each pad, with the bondwires modelled
+       lossless. The mode decays up to 32 mS at fast_hot with trim 0, over twice the start-up gm
+       there. The first cut's 0.6 um resistors reached only 28.8 mS.
+     - Row ``osc_mode`` (``startup.freq_ghz`` between fs and fp at every corner), and the
+       project's row ``bondwire_damping``: the pole check ``osc_poles`` of the small-signal
+       network at trim 0, at least 30 mS at every corner.
    * - 2
      - Released from vdd through the feedback resistor, xi seeds under 1 uA of motional current, so
        growth needs about ten time constants and start-up misses 1 us at slow_cold and fast_hot.

@@ -38,13 +38,32 @@ def crossings(time, signal, level, rising=True):
     return time[index] + share * (time[index + 1] - time[index])
 
 
-def tone_frequency(time, signal, start, stop):
-    """Frequency of the dominant tone from its rising mean crossings, in Hz."""
+def tone_fit(time, signal, start, stop):
+    """Frequency of the dominant tone and its standard error, both in Hz.
+
+    The rising crossings of the window's mean are fitted to a straight line in the cycle
+    count. The mean is where a distorted carrier is steepest, and the fit uses every edge,
+    so the figure does not rest on the first and last crossings alone.
+    """
     times, values = window(time, signal, start, stop)
     edges = crossings(times, values, values.mean(), rising=True)
     if edges.size < 3:
         raise MeasureError("fewer than three crossings in the window")
-    return (edges.size - 1) / (edges[-1] - edges[0])
+    cycles = np.arange(edges.size, dtype=float)
+    slope, intercept = np.polyfit(cycles, edges, 1)
+    if slope <= 0:
+        raise MeasureError("crossings out of order")
+    residual = edges - (slope * cycles + intercept)
+    if edges.size > 3:
+        spread = np.sqrt(np.sum(residual ** 2) / (edges.size - 2) / np.sum((cycles - cycles.mean()) ** 2))
+    else:
+        spread = 0.0
+    return 1.0 / slope, spread / slope ** 2
+
+
+def tone_frequency(time, signal, start, stop):
+    """Frequency of the dominant tone from its rising mean crossings, in Hz."""
+    return tone_fit(time, signal, start, stop)[0]
 
 
 def first_crossing(time, signal, level, rising=True, after=0.0):
@@ -63,3 +82,58 @@ def best_of(values):
         raise MeasureError("no values to pick from")
     index = int(np.argmax(values))
     return index, float(values[index])
+
+
+def value_at(time, signal, at):
+    """Signal at one time, interpolated between the samples either side."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.shape != signal.shape:
+        raise MeasureError("time and signal differ in length")
+    if time.size < 2 or not time[0] <= at <= time[-1]:
+        raise MeasureError(f"time {at:.4g} s lies outside the waveform")
+    return float(np.interp(at, time, signal))
+
+
+def average(time, signal, start, stop):
+    """Time-weighted mean in the window, so that uneven time steps count by their length."""
+    times, values = window(time, signal, start, stop)
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times)) / (times[-1] - times[0]))
+
+
+def harmonics(time, signal, start, stop, frequency, count):
+    """Amplitudes of the first count harmonics of a known frequency, by least squares."""
+    times, values = window(time, signal, start, stop)
+    if (times[-1] - times[0]) * frequency < 1:
+        raise MeasureError("window shorter than one period")
+    columns = [np.ones_like(times)]
+    for order in range(1, count + 1):
+        phase = 2 * np.pi * order * frequency * times
+        columns += [np.cos(phase), np.sin(phase)]
+    if len(columns) > times.size:
+        raise MeasureError("too few samples for the harmonics asked")
+    fit, *_ = np.linalg.lstsq(np.column_stack(columns), values, rcond=None)
+    return np.hypot(fit[1::2], fit[2::2])
+
+
+def resolution(steps, right):
+    """Smallest step size from which every larger step was decided right.
+
+    Steps count by size, whatever their sign. Fails when the largest step itself was
+    decided wrong, since the resolution then lies beyond the steps given.
+    """
+    sizes = np.abs(np.asarray(steps, dtype=float))
+    right = np.asarray(right)
+    if sizes.size == 0 or sizes.shape != right.shape:
+        raise MeasureError("steps and decisions are empty or differ in length")
+    if not np.all(np.isfinite(sizes)) or not np.all(np.isin(right, [0, 1])):
+        raise MeasureError("a step that is not a number or a decision that is not true or false")
+    right = right.astype(bool)
+    smallest = None
+    for size in np.unique(sizes)[::-1]:
+        if not right[sizes == size].all():
+            break
+        smallest = float(size)
+    if smallest is None:
+        raise MeasureError(f"the largest step ({sizes.max():.4g}) is decided wrong")
+    return smallest

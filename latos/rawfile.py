@@ -50,9 +50,10 @@ def read(path):
             raise RawFileError(f"{path}: no point count in the header")
         width = len(names)
         if kind == "binary":
-            data = np.frombuffer(handle.read(), dtype="<f8")
-            if data.size < points * width:
-                raise RawFileError(f"{path}: truncated, {data.size} of {points * width} values")
+            payload = handle.read()
+            if len(payload) < 8 * points * width:
+                raise RawFileError(f"{path}: truncated, {len(payload)} of {8 * points * width} data bytes")
+            data = np.frombuffer(payload, dtype="<f8", count=points * width)
             data = data[: points * width].reshape(points, width)
         else:
             data = _ascii_values(handle, path, points, width)

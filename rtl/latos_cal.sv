@@ -6,6 +6,8 @@
 // it with the previous one twice, straight and through the swapped crossbar, so the comparator's
 // offset cancels; only two agreeing "higher" decisions count as rising. The code freezes on the
 // last code that rose, `done` is asserted and the detector, track-and-holds and comparator power down.
+// Manual mode in any state clears the logic as `en` low does, and its release starts a fresh
+// calibration.
 module latos_cal (
     input  logic       clk,
     input  logic       rst_n,
@@ -27,22 +29,36 @@ module latos_cal (
   localparam int PRECHARGE_CLOCKS = 4;
   localparam logic [3:0] MID_CODE = 4'd8;
 
+  // The calibrator's states share bit 2, which drives cal_on directly, so that cal_on
+  // cannot glitch low as the state moves from WAIT to FIRST to STEP.
   typedef enum logic [2:0] {
-    IDLE,
-    WAIT,
-    FIRST,
-    STEP,
-    DONE
+    IDLE  = 3'b000,
+    WAIT  = 3'b100,
+    FIRST = 3'b101,
+    STEP  = 3'b111,
+    DONE  = 3'b010
   } state_t;
 
-  state_t     state;
-  logic [5:0] wait_count;
-  logic [2:0] cycle;
-  logic [3:0] cal_code;
-  logic [3:0] best_code;
-  logic       present_b;
-  logic       going_down;
-  logic       first_decision;
+  // registers of the climb, cleared together
+  typedef struct packed {
+    state_t     state;
+    logic [5:0] wait_count;
+    logic [2:0] cycle;
+    logic [3:0] code;
+    logic [3:0] best_code;
+    logic       present_b;
+    logic       going_down;
+    logic       first_decision;
+    logic       done;
+    logic       track_a;
+    logic       track_b;
+    logic       swapped;
+  } cal_t;
+
+  // IDLE, both codes at MID_CODE, the rest low
+  localparam cal_t CLEARED = {IDLE, 6'd0, 3'd0, MID_CODE, MID_CODE, 7'd0};
+
+  cal_t cal;
 
   // The comparator strobe is the AND of a rising-edge and a falling-edge register. Each
   // changes only while the other is steady high, so the strobe cannot glitch.
@@ -52,123 +68,94 @@ module latos_cal (
   wire run = en && !man;
 
   // a rise needs both decisions: straight says present above previous, swapped agrees
-  wire first_rise = present_b ? !dec : dec;
-  wire second_rise = present_b ? dec : !dec;
-  wire rising = first_decision && second_rise;
+  wire first_rise = cal.present_b ? !dec : dec;
+  wire second_rise = cal.present_b ? dec : !dec;
+  wire rising = cal.first_decision && second_rise;
 
-  wire at_end = going_down ? (cal_code == 4'd0) : (cal_code == 4'd15);
+  wire at_end = cal.going_down ? (cal.code == 4'd0) : (cal.code == 4'd15);
 
-  assign code = man ? code_in : cal_code;
-  assign cal_on = (state == WAIT) || (state == FIRST) || (state == STEP);
+  assign code = man ? code_in : cal.code;
+  assign done = cal.done;
+  assign track_a = cal.track_a;
+  assign track_b = cal.track_b;
+  assign swapped = cal.swapped;
+  assign cal_on = cal.state[2];
 
+  // en low or man high abandons the calibration at the next edge, in every state
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      state          <= IDLE;
-      wait_count     <= '0;
-      cycle          <= '0;
-      cal_code       <= MID_CODE;
-      best_code      <= MID_CODE;
-      present_b      <= 1'b0;
-      going_down     <= 1'b0;
-      first_decision <= 1'b0;
-      done           <= 1'b0;
-      track_a        <= 1'b0;
-      track_b        <= 1'b0;
-      swapped          <= 1'b0;
-    end else if (!en) begin
-      state          <= IDLE;
-      wait_count     <= '0;
-      cycle          <= '0;
-      cal_code       <= MID_CODE;
-      best_code      <= MID_CODE;
-      present_b      <= 1'b0;
-      going_down     <= 1'b0;
-      first_decision <= 1'b0;
-      done           <= 1'b0;
-      track_a        <= 1'b0;
-      track_b        <= 1'b0;
-      swapped          <= 1'b0;
+      cal <= CLEARED;
+    end else if (!run) begin
+      cal <= CLEARED;
     end else begin
-      case (state)
-        IDLE: begin
-          cal_code <= MID_CODE;
-          if (run) begin
-            state      <= WAIT;
-            wait_count <= '0;
-          end
-        end
+      case (cal.state)
+        IDLE: cal.state <= WAIT;
 
         // both holds track over the last clocks, so neither starts from 0 V
         WAIT: begin
-          if (man) begin
-            state      <= IDLE;
-            track_a    <= 1'b0;
-            track_b    <= 1'b0;
-          end else begin
-            wait_count <= wait_count + 6'd1;
-            if (wait_count == 6'(WAIT_CLOCKS - PRECHARGE_CLOCKS - 1)) begin
-              track_a <= 1'b1;
-              track_b <= 1'b1;
-            end
-            if (wait_count == 6'(WAIT_CLOCKS - 1)) begin
-              state   <= FIRST;
-              track_a <= 1'b0;
-            end
+          cal.wait_count <= cal.wait_count + 6'd1;
+          if (cal.wait_count == 6'(WAIT_CLOCKS - PRECHARGE_CLOCKS - 1)) begin
+            cal.track_a <= 1'b1;
+            cal.track_b <= 1'b1;
+          end
+          if (cal.wait_count == 6'(WAIT_CLOCKS - 1)) begin
+            cal.state   <= FIRST;
+            cal.track_a <= 1'b0;
           end
         end
 
         // code 8 is held on A; the first step tries code 9 on B
         FIRST: begin
-          state      <= STEP;
-          cycle      <= '0;
-          present_b  <= 1'b1;
-          going_down <= 1'b0;
-          best_code  <= MID_CODE;
-          cal_code   <= MID_CODE + 4'd1;
-          track_b    <= 1'b1;
+          cal.state      <= STEP;
+          cal.cycle      <= '0;
+          cal.present_b  <= 1'b1;
+          cal.going_down <= 1'b0;
+          cal.best_code  <= MID_CODE;
+          cal.code       <= MID_CODE + 4'd1;
+          cal.track_b    <= 1'b1;
         end
 
         STEP: begin
-          case (cycle)
-            3'd0: cycle <= 3'd1;
+          case (cal.cycle)
+            3'd0: cal.cycle <= 3'd1;
             3'd1: begin
-              cycle <= 3'd2;
-              if (present_b) track_b <= 1'b0;
-              else track_a <= 1'b0;
+              cal.cycle <= 3'd2;
+              if (cal.present_b) cal.track_b <= 1'b0;
+              else cal.track_a <= 1'b0;
             end
-            3'd2: cycle <= 3'd3;
+            3'd2: cal.cycle <= 3'd3;
             3'd3: begin
-              cycle          <= 3'd4;
-              first_decision <= first_rise;
-              swapped          <= 1'b1;
+              cal.cycle          <= 3'd4;
+              cal.first_decision <= first_rise;
+              cal.swapped        <= 1'b1;
             end
             default: begin
-              cycle <= 3'd0;
-              swapped <= 1'b0;
+              cal.cycle   <= 3'd0;
+              cal.swapped <= 1'b0;
               if (rising && !at_end) begin
                 // ping-pong: the present sample becomes the previous one
-                best_code <= cal_code;
-                present_b <= !present_b;
-                cal_code  <= going_down ? cal_code - 4'd1 : cal_code + 4'd1;
-                if (present_b) track_a <= 1'b1;
-                else track_b <= 1'b1;
+                cal.best_code <= cal.code;
+                cal.present_b <= !cal.present_b;
+                cal.code      <= cal.going_down ? cal.code - 4'd1 : cal.code + 4'd1;
+                if (cal.present_b) cal.track_a <= 1'b1;
+                else cal.track_b <= 1'b1;
               end else if (rising) begin
-                state    <= DONE;
-                done     <= 1'b1;
-                track_a  <= 1'b0;
-                track_b  <= 1'b0;
-              end else if (!going_down && best_code == MID_CODE && cal_code == MID_CODE + 4'd1) begin
+                cal.state   <= DONE;
+                cal.done    <= 1'b1;
+                cal.track_a <= 1'b0;
+                cal.track_b <= 1'b0;
+              end else if (!cal.going_down && cal.best_code == MID_CODE && cal.code == MID_CODE + 4'd1) begin
                 // first step up failed: try code 7 against the sample of code 8
-                going_down <= 1'b1;
-                cal_code   <= MID_CODE - 4'd1;
-                if (present_b) track_b <= 1'b1;
-                else track_a <= 1'b1;
+                cal.going_down <= 1'b1;
+                cal.code       <= MID_CODE - 4'd1;
+                if (cal.present_b) cal.track_b <= 1'b1;
+                else cal.track_a <= 1'b1;
               end else begin
-                state    <= DONE;
-                done     <= 1'b1;
-                cal_code <= best_code;
-                track_a  <= 1'b0;
-                track_b  <= 1'b0;
+                cal.state   <= DONE;
+                cal.done    <= 1'b1;
+                cal.code    <= cal.best_code;
+                cal.track_a <= 1'b0;
+                cal.track_b <= 1'b0;
               end
             end
           endcase
@@ -176,7 +163,7 @@ module latos_cal (
 
         DONE: ;
 
-        default: state <= IDLE;
+        default: cal <= CLEARED;
       endcase
     end
   end
@@ -186,7 +173,7 @@ module latos_cal (
   // strobe window: cycles 3 and 4 on the rising edge
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) strobe_rise <= 1'b0;
-    else strobe_rise <= en && state == STEP && (cycle == 3'd2 || cycle == 3'd3);
+    else strobe_rise <= run && cal.state == STEP && (cal.cycle == 3'd2 || cal.cycle == 3'd3);
   end
 
   // falling-edge phases: straight over the wait's last clocks and from cycle 2 to 3
@@ -195,9 +182,9 @@ module latos_cal (
       straight    <= 1'b0;
       strobe_fall <= 1'b0;
     end else begin
-      straight    <= en && ((state == WAIT && !man && wait_count >= 6'(WAIT_CLOCKS - PRECHARGE_CLOCKS))
-                            || (state == STEP && cycle == 3'd2));
-      strobe_fall <= en && state == STEP && (cycle == 3'd2 || cycle == 3'd4);
+      straight    <= run && ((cal.state == WAIT && cal.wait_count >= 6'(WAIT_CLOCKS - PRECHARGE_CLOCKS))
+                             || (cal.state == STEP && cal.cycle == 3'd2));
+      strobe_fall <= run && cal.state == STEP && (cal.cycle == 3'd2 || cal.cycle == 3'd4);
     end
   end
 

@@ -6,7 +6,13 @@ module tb_latos_cal;
   localparam int RUNS = 1000;
   localparam real PERIOD = 20.0;
   localparam real LOSS_LIMIT = 0.03;
+  localparam int WAIT_CLOCKS = 64;
+  localparam int PRECHARGE_CLOCKS = 4;
   localparam int CAL_LIMIT_CLOCKS = 60;
+  localparam int MODE_TANKS = 8;
+  localparam int MAX_MESSAGES = 40;
+
+  typedef enum {MANUAL, ENABLE, RESET} upset_t;
 
   logic clk = 1'b0;
   logic rst_n = 1'b0;
@@ -39,6 +45,13 @@ module tb_latos_cal;
     return 0.75 * amplitude(c);
   endfunction
 
+  // Print only the first failures, so that a broken build stays readable; all are counted.
+  task automatic fail(input string message);
+    failures++;
+    if (failures <= MAX_MESSAGES) $display("FAIL %s", message);
+    if (failures == MAX_MESSAGES + 1) $display("further failures counted but not shown");
+  endtask
+
   // holds follow the envelope of the code in use while tracking
   always @(posedge clk) begin
     if (track_a) hold_a <= envelope(code);
@@ -50,11 +63,24 @@ module tb_latos_cal;
     real positive, negative;
     positive = straight ? hold_a : (swapped ? hold_b : 0.0);
     negative = straight ? hold_b : (swapped ? hold_a : 0.0);
-    if (!straight && !swapped) begin
-      $display("FAIL: strobe with the crossbar open at %0t", $time);
-      failures++;
-    end
+    if (!straight && !swapped) fail($sformatf("strobe with the crossbar open at %0t", $time));
     dec <= (positive - negative + offset_mv + noise_mv * $dist_normal(seed, 0, 1000) / 1000.0) > 0.0;
+  end
+
+  // Manual mode watch, 1 ns after every clock edge: code_in reaches the bank at once, and from
+  // two clocks after man rises the calibrator is off and done is low.
+  realtime man_rise = 0.0;
+  bit manual_code_wrong = 1'b0;
+  bit manual_not_off = 1'b0;
+
+  always @(posedge man) man_rise = $realtime;
+
+  always @(clk) begin
+    #1;
+    if (man && code !== code_in) manual_code_wrong = 1'b1;
+    if (man && $realtime - man_rise >= 2.0 * PERIOD
+        && {done, cal_on, track_a, track_b, straight, swapped, strobe} !== 7'b0)
+      manual_not_off = 1'b1;
   end
 
   function automatic int best_fixed_code();
@@ -70,9 +96,95 @@ module tb_latos_cal;
     end
   endtask
 
-  initial begin
-    int clocks, best;
+  // Count clocks from the start (en rising, or a release) to done, then judge the calibration.
+  // Done earlier than the wait means the logic kept an old result instead of starting afresh.
+  task automatic finish_calibration(input string name, output int clocks);
+    int best;
     real loss;
+    clocks = 0;
+    while (!done && clocks < WAIT_CLOCKS + CAL_LIMIT_CLOCKS + 10) begin
+      @(negedge clk);
+      clocks++;
+    end
+    check_known($sformatf("after %s", name));
+    calibrations++;
+    best = best_fixed_code();
+    loss = 1.0 - amplitude(code) / amplitude(best);
+    if (!done) begin
+      fail($sformatf("%s: no done after %0d clocks", name, clocks));
+    end else if (clocks < WAIT_CLOCKS) begin
+      fail($sformatf("%s: done after %0d clocks, without a fresh calibration", name, clocks));
+    end else if (clocks - WAIT_CLOCKS > CAL_LIMIT_CLOCKS) begin
+      fail($sformatf("%s: calibration took %0d clocks", name, clocks - WAIT_CLOCKS));
+    end
+    if (done && loss > LOSS_LIMIT) begin
+      fail($sformatf("%s: code %0d against best %0d, loss %0.2f%% (peak %0.2f, x %0.3f)",
+                     name, code, best, 100.0 * loss, peak_code, detune));
+    end
+    if (cal_on || track_a || track_b || strobe) fail($sformatf("%s: calibrator still powered after done", name));
+  endtask
+
+  task automatic return_to_idle(input string name);
+    en = 1'b0;
+    @(negedge clk);
+    @(negedge clk);
+    if (done || code !== 4'd8) fail($sformatf("%s: en low did not return to idle", name));
+  endtask
+
+  // One calibration upset at a clock position counted from en rising, then a fresh one judged
+  // from the release.
+  task automatic upset_run(input upset_t upset, input int position, input int width);
+    string name;
+    int clocks;
+    name = $sformatf("%s at clock %0d for %0d (peak %0.2f)", upset.name(), position, width, peak_code);
+    manual_code_wrong = 1'b0;
+    manual_not_off = 1'b0;
+
+    @(negedge clk);
+    en = 1'b1;
+    repeat (position) @(negedge clk);
+
+    case (upset)
+      MANUAL: begin
+        code_in = 4'(position + width);
+        man = 1'b1;
+        repeat (width) @(negedge clk);
+        man = 1'b0;
+      end
+
+      // en low resets the posedge registers at the next edge
+      ENABLE: begin
+        en = 1'b0;
+        @(posedge clk);
+        #1;
+        if ({done, cal_on, track_a, track_b, swapped, strobe} !== 6'b0 || code !== 4'd8)
+          fail($sformatf("%s: en low did not clear the logic", name));
+        @(negedge clk);
+        en = 1'b1;
+      end
+
+      // rst_n falls between edges and clears everything at once
+      RESET: begin
+        #(PERIOD / 4);
+        rst_n = 1'b0;
+        #1;
+        check_known($sformatf("in %s", name));
+        if ({done, cal_on, track_a, track_b, straight, swapped, strobe} !== 7'b0 || code !== 4'd8)
+          fail($sformatf("%s: reset did not clear the logic", name));
+        repeat (width) @(negedge clk);
+        rst_n = 1'b1;
+      end
+    endcase
+
+    if (manual_code_wrong) fail($sformatf("%s: code differs from code_in in manual mode", name));
+    if (manual_not_off) fail($sformatf("%s: calibrator on or done high two clocks into manual mode", name));
+
+    finish_calibration(name, clocks);
+    return_to_idle(name);
+  endtask
+
+  initial begin
+    int clocks, done_clock;
 
     // reset test: outputs known while rst_n is low and right after
     #(3 * PERIOD);
@@ -90,46 +202,44 @@ module tb_latos_cal;
 
       @(negedge clk);
       en = 1'b1;
-      clocks = 0;
-      while (!done && clocks < 64 + CAL_LIMIT_CLOCKS + 10) begin
-        @(negedge clk);
-        clocks++;
-      end
-      check_known("after calibration");
-      calibrations++;
-      best = best_fixed_code();
-      loss = 1.0 - amplitude(code) / amplitude(best);
-      if (!done) begin
-        $display("FAIL run %0d: no done after %0d clocks", run, clocks);
-        failures++;
-      end else if (clocks - 64 > CAL_LIMIT_CLOCKS) begin
-        $display("FAIL run %0d: calibration took %0d clocks", run, clocks - 64);
-        failures++;
-      end else if (loss > LOSS_LIMIT) begin
-        $display("FAIL run %0d: code %0d against best %0d, loss %0.2f%% (peak %0.2f, x %0.3f)",
-                 run, code, best, 100.0 * loss, peak_code, detune);
-        failures++;
-      end
-      if (cal_on || track_a || track_b || strobe) begin
-        $display("FAIL run %0d: calibrator still powered after done", run);
-        failures++;
-      end
+      finish_calibration($sformatf("run %0d", run), clocks);
 
-      // manual mode takes code_in, and the calibrated code returns after it
+      // manual mode takes code_in at once
       code_in = 4'(run);
       man = 1'b1;
       @(negedge clk);
-      if (code !== code_in) begin
-        $display("FAIL run %0d: manual code %0d, expected %0d", run, code, code_in);
-        failures++;
-      end
+      if (code !== code_in) fail($sformatf("run %0d: manual code %0d, expected %0d", run, code, code_in));
       man = 1'b0;
-      en = 1'b0;
+      return_to_idle($sformatf("run %0d", run));
+    end
+
+    // Mode changes from the end of the wait to done: man for 1 to 3 clocks, en low for one
+    // clock and rst_n low for one clock. Tank 0 is the review's case, peak at code 12 with
+    // x = 0.22, where a climb upset by man froze at codes 8 to 10.
+    for (int tank = 0; tank < MODE_TANKS; tank++) begin
+      if (tank == 0) begin
+        peak_code = 12.0;
+        detune = 0.22;
+        peak_mv = 270.0;
+        offset_mv = 1.0;
+      end else begin
+        peak_code = 0.5 + 14.0 * ($urandom % 10000) / 10000.0;
+        detune = 0.18 + 0.08 * ($urandom % 1000) / 1000.0;
+        peak_mv = 250.0 + ($urandom % 100);
+        offset_mv = -2.7 + 5.4 * ($urandom % 1000) / 1000.0;
+      end
+      noise_mv = 0.2;
+
+      // an undisturbed calibration gives the clock of done
       @(negedge clk);
-      @(negedge clk);
-      if (done || code !== 4'd8) begin
-        $display("FAIL run %0d: en low did not return to idle", run);
-        failures++;
+      en = 1'b1;
+      finish_calibration($sformatf("tank %0d", tank), done_clock);
+      return_to_idle($sformatf("tank %0d", tank));
+
+      for (int position = WAIT_CLOCKS - PRECHARGE_CLOCKS; position <= done_clock; position++) begin
+        for (int width = 1; width <= 3; width++) upset_run(MANUAL, position, width);
+        upset_run(ENABLE, position, 1);
+        upset_run(RESET, position, 1);
       end
     end
 

@@ -31,7 +31,7 @@ gate_r = 15e3
 print(f"gate resistor {gate_r / 1e3:.0f} kohm: rppd w=0.5u l={gate_r / RPPD_PER_UM:.0f}u, "
       f"edge {2.2 * gate_r * 60e-15 * 1e9:.1f} ns")
 
-# off drains at vdd/2: 100 kohm divider, 50 kohm pull-up per bit
-pull_up = 50e3
-print(f"pull-up rppd w=0.5u l={pull_up / RPPD_PER_UM:.0f}u, "
-      f"{0.6 / pull_up * 1e6:.0f} uA for each bit that is on at 1.2 V")
+# off drains at vdd/2, a divider of two 51 kohm resistors for each bit
+divider = 51e3
+print(f"divider rppd w=0.5u l={divider / RPPD_PER_UM:.0f}u twice, "
+      f"{1.2 / divider * 1e6:.0f} uA for each bit that is on at 1.2 V")

@@ -45,6 +45,43 @@ def test_tone_frequency_ignores_a_small_harmonic():
     assert measure.tone_frequency(time, signal, 5e-9, 75e-9) == pytest.approx(CARRIER, rel=1e-4)
 
 
+def distorted_carrier(frequency, step=10e-12, phase=0.0):
+    time = np.arange(0, 100e-9, step)
+    angle = 2 * np.pi * frequency * time + phase
+    # the drain node of the oscillator: mostly near the top of a 1.32 V supply, 6% second harmonic
+    signal = 0.45 + 0.25 * np.sin(angle) + 0.06 * np.sin(2 * angle + 1.1) + 0.02 * np.sin(3 * angle)
+    return time, signal
+
+
+@pytest.mark.parametrize("phase", [0.0, 0.7, 1.9])
+def test_tone_frequency_of_a_distorted_carrier_at_16_points_a_cycle(phase):
+    time, signal = distorted_carrier(2.4718e9, phase=phase)
+    frequency, error = measure.tone_fit(time, signal, 20e-9, 98e-9)
+    assert frequency == pytest.approx(2.4718e9, rel=0.1e-6)
+    assert error < 0.1e-6 * frequency
+
+
+def test_tone_frequency_tells_one_ppm_in_both_orders():
+    low = measure.tone_frequency(*distorted_carrier(2.4718e9), 20e-9, 98e-9)
+    high = measure.tone_frequency(*distorted_carrier(2.4718e9 * (1 + 1e-6)), 20e-9, 98e-9)
+    assert (high - low) / low == pytest.approx(1e-6, abs=0.1e-6)
+    assert (low - high) / high == pytest.approx(-1e-6, abs=0.1e-6)
+
+
+def test_tone_fit_reports_the_spread_of_a_jittered_carrier():
+    time, signal = distorted_carrier(2.4718e9, step=1e-12)
+    clean = measure.tone_fit(time, signal, 20e-9, 98e-9)[1]
+    rng = np.random.default_rng(7)
+    jittered = measure.tone_fit(time + rng.normal(0, 0.5e-12, time.size), signal, 20e-9, 98e-9)[1]
+    assert jittered > 10 * clean
+
+
+def test_tone_frequency_without_crossings_fails():
+    time = np.linspace(0, 100e-9, 10001)
+    with pytest.raises(measure.MeasureError):
+        measure.tone_frequency(time, np.full_like(time, 0.6), 10e-9, 90e-9)
+
+
 def test_crossings_keep_their_direction():
     time = np.linspace(0, 4, 401)
     signal = np.where(time < 1, 0.0, np.where(time < 3, 1.0, 0.0))
@@ -85,3 +122,75 @@ def test_best_of_in_any_order(values, index):
 def test_best_of_nothing_fails():
     with pytest.raises(measure.MeasureError):
         measure.best_of([])
+
+
+def test_value_at_interpolates():
+    time = np.array([0.0, 1e-9, 3e-9])
+    signal = np.array([0.0, 0.2, 1.0])
+    assert measure.value_at(time, signal, 0.5e-9) == pytest.approx(0.1)
+    assert measure.value_at(time, signal, 2e-9) == pytest.approx(0.6)
+
+
+def test_value_at_outside_the_waveform_fails():
+    time = np.linspace(0, 1e-9, 11)
+    with pytest.raises(measure.MeasureError):
+        measure.value_at(time, time, 1.5e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.value_at(time, time[:-1], 0.5e-9)
+
+
+def test_average_of_a_sine_is_its_offset():
+    time, signal = sine(amplitude=0.3, offset=0.6)
+    period = 1 / CARRIER
+    assert measure.average(time, signal, 10 * period, 30 * period) == pytest.approx(0.6, abs=1e-4)
+
+
+def test_average_weights_uneven_steps_by_time():
+    # dense samples while the signal is high would count 0.9 by samples
+    time = np.concatenate([np.linspace(0, 1, 91), np.linspace(1.1, 2, 10)])
+    signal = np.where(time <= 1, 1.0, 0.0)
+    assert measure.average(time, signal, 0, 2) == pytest.approx(0.525, abs=0.03)
+
+
+def test_harmonics_of_a_known_waveform():
+    rng = np.random.default_rng(3)
+    time = np.sort(rng.uniform(0, 40e-9, 8000))
+    carrier = 2.4718e9
+    signal = 1.2 + 0.42 * np.sin(2 * np.pi * carrier * time) + 0.021 * np.cos(2 * np.pi * 2 * carrier * time + 1.0)
+    first, second, third = measure.harmonics(time, signal, 5e-9, 35e-9, carrier, 3)
+    assert first == pytest.approx(0.42, rel=1e-3)
+    assert second == pytest.approx(0.021, rel=1e-3)
+    assert third == pytest.approx(0.0, abs=1e-5)
+
+
+def test_harmonics_need_a_whole_period():
+    time, signal = sine()
+    with pytest.raises(measure.MeasureError):
+        measure.harmonics(time, signal, 1e-9, 1.2e-9, CARRIER, 2)
+
+
+@pytest.mark.parametrize("steps, right, expected", [
+    ([1.5, -1.5, 3.0, -3.0, 4.5, -4.5], [0, 1, 1, 1, 1, 1], 3.0),
+    ([-4.5, 4.5, -3.0, 3.0, -1.5, 1.5], [1, 1, 1, 1, 1, 0], 3.0),
+    ([1.52, -1.47, 3.0, -3.1], [1, 0, 1, 1], 1.52),
+    ([-1.47, 1.52, -3.1, 3.0], [0, 1, 1, 1], 1.52),
+    ([1.5, -1.5, 3.0, -3.0], [1, 1, 1, 1], 1.5),
+    ([1.5, -1.5, 3.0, -3.0, 4.5, -4.5], [1, 1, 0, 1, 1, 1], 4.5),
+    ([3.0, 3.0, 4.5], [1, 0, 1], 4.5),
+    ([3.0, 3.0, 4.5], [0, 1, 1], 4.5),
+])
+def test_resolution_in_any_order(steps, right, expected):
+    assert measure.resolution(steps, right) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("steps, right", [
+    ([1.5, 3.0, 4.5], [1, 1, 0]),
+    ([4.5, 3.0, 1.5], [0, 1, 1]),
+    ([], []),
+    ([1.5, 3.0], [1]),
+    ([1.5, float("nan")], [1, 1]),
+    ([1.5, 3.0], ["yes", "yes"]),
+])
+def test_resolution_that_cannot_be_measured_fails(steps, right):
+    with pytest.raises(measure.MeasureError):
+        measure.resolution(steps, right)

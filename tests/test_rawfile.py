@@ -37,6 +37,16 @@ def test_truncated_file_fails(tmp_path, kind):
         rawfile.read(path)
 
 
+@pytest.mark.parametrize("cut", [1, 3, 7, 8, 9, 801])
+def test_binary_file_cut_at_any_byte_fails(tmp_path, cut):
+    path = tmp_path / "run.raw"
+    raw_writer.write(path, columns(), "binary")
+    data = path.read_bytes()
+    path.write_bytes(data[: len(data) - cut])
+    with pytest.raises(rawfile.RawFileError, match="truncated"):
+        rawfile.read(path)
+
+
 def test_garbled_ascii_value_fails(tmp_path):
     path = tmp_path / "run.raw"
     raw_writer.write(path, columns(), "ascii")
