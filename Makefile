@@ -66,9 +66,10 @@ osc-loop:
 # The crossings that the specification's ranges allow, one bench at a time, so that a failing
 # bench still leaves the others' records.
 CROSSINGS := fast_hot_low,slow_cold_fast_passives,fast_hot_slow_passives
+CROSSING_BENCHES ?= startup osc_poles sweep decide
 crossings: all
 	mkdir -p runs
-	for bench in startup osc_poles sweep decide; do \
+	for bench in $(CROSSING_BENCHES); do \
 	  $(SIGNOFF) sim benches/crossings.toml $$bench --corner $(CROSSINGS) -j 3 \
 	    --out build/signoff/crossings-$$bench | tee runs/crossings-$$bench.txt; \
 	done

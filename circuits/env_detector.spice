@@ -5,11 +5,12 @@
 * power-down
 XINV onb on vdd vss sg13g2_inv_1
 
-* bias: 10 uA from nbias through a PMOS mirror into the replica
+* bias: 10 uA from nbias through a PMOS mirror into the replica. The mirror is drawn
+* as four 2 um units interdigitated diode, mirror, mirror, diode.
 XMN nm nbias vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMON pb on nm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMPD pb pb vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMPM vb pb vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMPD pb pb vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPM vb pb vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMPOFF pb on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMOFF vb onb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
@@ -21,14 +22,12 @@ XRB vb gate vss rppd w=0.5u l=40u b=0
 
 * coupling from the tank
 XCC tank gate cap_cmim w=20u l=20u
-XCWG gate vss cparasitic c=2f
 
 * follower and hold capacitor
 XMF vdd gate env vss sg13_lv_nmos w=40u l=0.13u ng=8 as=7.5p ad=6.0p ps=53u pd=42u
 XCH env vss cap_cmim w=30u l=30u
-XCWE env vss cparasitic c=5f
 
-* bleed, 20 uA
+* bleed, 20 uA, drawn on either side of XMN
 XMB1 nx nbias vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMB2 nx nbias vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMBS env on nx vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u

@@ -5,11 +5,12 @@
 * enable
 XINV enb en vdd vss sg13g2_inv_1
 
-* bias: 10 uA from nbias, flipped by a PMOS mirror into the replica diode at 2x
+* bias: 10 uA from nbias, flipped by a PMOS mirror into the replica diode at 2x. The
+* mirror is drawn as six 2 um units interdigitated around the two diode units.
 XMN nm nbias vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMEN pb en nm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMPD pb pb vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMPM nb pb vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=1.36p ad=2.72p ps=9.36u pd=17.36u
+XMPD pb pb vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPM nb pb vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMPOFF pb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMOFF nb enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
@@ -20,11 +21,9 @@ XRB nb gate vss rppd w=0.5u l=40u b=0
 
 * input coupling, about four fifths of the core swing reaches the gate
 XCC osc gate cap_cmim w=9u l=9u
-XCWG gate vss cparasitic c=2f
 
 * gain stage, class AB: the gate swing sets the current
 XM1 mid gate vss vss sg13_lv_nmos w=32u l=0.13u ng=8 as=6.0p ad=4.8p ps=43u pd=34.4u
 XM2 tank vdd mid vss sg13_lv_nmos w=32u l=0.13u ng=8 as=6.0p ad=4.8p ps=43u pd=34.4u
-XCWT tank vss cparasitic c=20f
 
 .ends tuned_buffer

@@ -3,7 +3,8 @@ LATOS plan review
 
 The plan of LATOS was reviewed before any circuit was drawn. The reviewers had no part in the plan
 and worked concrete cases through it by hand and with a small linear model of the oscillator. A
-second reading of the plan and the specification added the last two cases below. Every case here
+second reading of the plan and the specification added cases 10 and 11. Cases 12 to 18 come
+from a review of the first whole circuit, its netlists, benches and waveforms. Every case here
 has a bench, a row or a recorded run that covers it, or stays on the pending list until its part
 exists.
 
@@ -100,6 +101,72 @@ Findings
        schematic ``sweep``, which misses the wiring resistance and the 30 to 60 fF of extracted
        capacitance.
      - serious
-     - ``sweep`` is to run on the extracted core netlist once the core is drawn, and fail when that
-       netlist is missing. A separate schematic run keeps ``shift_ppm``.
-     - Pending until the core is drawn (``drawn_core`` in the pending list).
+     - The core is drawn, and every bench of the whole circuit simulates the three cells from
+       their extraction (their layout keys in the models configuration). A layout that is missing
+       fails the extraction, and with it every bench.
+     - ``best_amplitude`` and ``bank_range`` on the extracted core, and the analog configuration's
+       ``core_best_amplitude`` from ``core_sweep``, the drawn core alone.
+   * - 12
+     - Only the wait looked at ``man``. Raised during the climb, it left the climb comparing the
+       envelope of ``code_in`` with itself. With the tank peak at code 12 and x = 0.22, a ``man``
+       pulse in the first step or the steps froze the code at 8, 9, 10 or 14 with ``done`` high,
+       up to 24.9% below the best code, and the calibrator stayed on in manual mode.
+     - serious
+     - ``man`` high clears the logic in any state, as ``en`` low does. The calibrator is off and
+       ``done`` low within one clock, the bank takes ``code_in``, and the release starts a fresh
+       calibration with the 64-clock wait.
+     - Rows ``logic_bench`` and ``logic_cases``: the testbench pulses ``man`` for one to three
+       clocks and ``en`` low for one clock at every clock from the end of the wait to ``done``, and
+       ``rst_n`` low mid-climb, on the review's tank and seven others (1305 runs). The old logic
+       failed 663 of them.
+   * - 13
+     - ``decide`` fed the detector a pure sine, while the tank carries about 5% second harmonic near
+       the best code whose phase turns with the code.
+     - major
+     - DECIDE_FIX
+     - Rows ``decision`` (30 mismatch samples), ``decision_corners`` and ``swapped_gain``.
+   * - 14
+     - ``sweep`` ran with the detector on and a hold tracking, a state that the chip never runs in
+       after ``done``.
+     - major
+     - ``sweep`` steps the 16 codes twice: with the detector on and its hold tracking, as the
+       climb sees the tank, then with both powered down, as after ``done``. The second pass gives
+       ``best_mv`` and ``best_code``. On the schematic the two passes differ by under 0.5 mV at
+       the best code and pick the same code at every corner. ``core_sweep`` runs the drawn core
+       with the detector off.
+     - ``best_amplitude``, ``bank_range`` and ``core_best_amplitude``, and ``sweep``'s
+       ``detector_code_shift``, printed at every corner.
+   * - 15
+     - Every on bit loaded the bank's shared vdd/2 divider, so the off drains sat at 0.15 V at code
+       14 and swung below vss on each negative peak of the tank.
+     - major
+     - Each bit has its own divider of two 51 kohm ``rppd``. The lowest off-drain voltage over all
+       codes is now 0.25 to 0.32 V on the schematic.
+     - The project's row ``off_drain`` (``sweep.off_drain_min_v`` at least 0 V at every corner).
+   * - 16
+     - ``sweep`` timed 89 cycles at vdd/2, near the top of the swing at ``xo``, so one fixed code
+       scattered by 5 ppm and ``freq_pull`` read 14.7 ppm at fast_hot.
+     - major
+     - The carrier is timed by ``latos.measure.tone_fit``: a straight-line fit to every rising
+       crossing of the window's mean, over 73 ns a code. Its standard error is printed and is
+       under 0.06 ppm. ``freq_pull`` now reads 1.2 to 4.7 ppm on the schematic.
+     - ``freq_pull`` (stretch), and the tests of the tone search on a distorted carrier at 16
+       points a cycle, whose mean is far from vdd/2.
+   * - 17
+     - ``startup``, ``sweep`` and ``decide`` measured in ngspice's control language, a second and
+       untested implementation. The oscillator's pole check and the ring-down wrote their own kit
+       lines, and the raw reader let a file cut at an odd byte count fail with numpy's message.
+     - minor
+     - Every bench writes a raw file and takes its figures through ``latos.measure`` in a post
+       script. The pole check is the command bench ``osc_poles`` and the ring-down the command bench
+       ``ringdown``, both on signoff's header and netlist. The reader reports every cut itself.
+     - The project's rows ``bondwire_damping`` (at least 30 mS at every corner) and ``ringdown_q``
+       (within 5%), and the raw reader's tests of files cut at 1 to 801 bytes.
+   * - 18
+     - The detector follows the positive peak, which the second harmonic moves against half the
+       peak-to-peak swing by several mV a code, so the envelope's best code can sit below the
+       amplitude's.
+     - major
+     - DETECTOR_FIX
+     - The project's row ``detector_target`` (``sweep.env_code_error``, envelope's best code
+       against the amplitude's, detector on, at every corner), and ``cal_loss``.

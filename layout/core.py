@@ -1,0 +1,583 @@
+#!/usr/bin/env python3
+"""Layout of the drawn core (tuned_buffer, cap_bank, env_detector) from the kit's device PCells."""
+import argparse
+import math
+import os
+import sys
+import tempfile
+from pathlib import Path
+
+import gdstk
+
+KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
+sys.path += [str(KIT / "libs.tech/klayout/python"),
+             str(KIT / "libs.tech/klayout/python/pycell4klayout-api/source/python")]
+import klayout.db as kdb  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401  (registers the SG13_dev library)
+
+STDCELLS = KIT / "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
+
+LAYER = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
+         "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0),
+         "via3": (49, 0), "metal4": (50, 0), "via4": (66, 0), "metal5": (67, 0),
+         "topvia1": (125, 0), "topmetal1": (126, 0)}
+METALS = ["metal1", "metal2", "metal3", "metal4", "metal5", "topmetal1"]
+CUTS = {"metal1": ("via1", 0.19), "metal2": ("via2", 0.19), "metal3": ("via3", 0.19),
+        "metal4": ("via4", 0.19), "metal5": ("topvia1", 0.42)}
+# smallest pad that encloses the cuts on either side and meets the least area
+PAD = {"metal1": 0.31, "metal2": 0.38, "metal3": 0.38, "metal4": 0.38, "metal5": 0.38, "topmetal1": 1.64}
+WIRE = 0.21     # vertical stubs and risers
+TRACK = 0.29    # horizontal tracks and device straps
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+# kit devices
+
+class Kit:
+    """Device cells drawn by the kit's PCells, one at a time, and read back into gdstk."""
+
+    def __init__(self, folder):
+        self.folder, self.cells = Path(folder), {}
+
+    def device(self, kind, **params):
+        name = kind + "".join(f"_{key}{value}" for key, value in params.items()).replace(".", "p")
+        if name not in self.cells:
+            layout = kdb.Layout()
+            layout.dbu = 0.001
+            cell = layout.create_cell(kind, "SG13_dev", params)
+            path = self.folder / f"{name}.gds"
+            options = kdb.SaveLayoutOptions()
+            options.write_context_info = False
+            cell.write(str(path), options)
+            read = gdstk.read_gds(str(path))
+            top = read.top_level()[0]
+            top.name = name
+            self.cells[name] = top
+        return self.cells[name]
+
+    def stdcell(self, name):
+        if name not in self.cells:
+            self.cells[name] = next(cell for cell in gdstk.read_gds(str(STDCELLS)).cells if cell.name == name)
+        return self.cells[name]
+
+
+# drawing primitives
+
+def box(cell, layer, x0, y0, x1, y1):
+    cell.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))), (snap(max(x0, x1)), snap(max(y0, y1))),
+                             *LAYER[layer]))
+
+
+def square(cell, layer, x, y, size, height=None):
+    box(cell, layer, x - size / 2, y - (height or size) / 2, x + size / 2, y + (height or size) / 2)
+
+
+def label(cell, text, x, y, layer="metal1"):
+    cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=LAYER[layer][0], texttype=25))
+
+
+def stack(cell, x, y, low, high, pads=True):
+    """Cuts from metal low up to metal high at (x, y), with a pad on every metal between
+    (and on low and high too unless pads is false)."""
+    first, last = METALS.index(low), METALS.index(high)
+    for level in range(first, last + 1):
+        metal = METALS[level]
+        if pads or first < level < last:
+            # TopVia1 needs 0.1 um of Metal5 around it
+            size = 0.62 if metal == "metal5" and high == "topmetal1" else PAD[metal]
+            square(cell, metal, x, y, size)
+        if level < last:
+            cut, size = CUTS[metal]
+            square(cell, cut, x, y, size)
+
+
+def vertical(cell, layer, x, y0, y1, width=WIRE):
+    box(cell, layer, x - width / 2, y0, x + width / 2, y1)
+
+
+def horizontal(cell, layer, y, x0, x1, width=TRACK):
+    box(cell, layer, x0, y - width / 2, x1, y + width / 2)
+
+
+class Mos:
+    """A kit MOS with its Activ's lower left at (x, y). Stripe 0 is a source, then drain and source alternate."""
+
+    def __init__(self, cell, kit, kind, x, y, w, l, ng=1):
+        self.cell, self.l = cell, l
+        cell.add(gdstk.Reference(kit.device(kind, w=f"{w}u", l=f"{l}u", ng=ng), (x, y)))
+        pitch = l + 0.38
+        self.y, self.top = y, y + w / ng
+        self.stripes = [snap(x + 0.15 + k * pitch) for k in range(ng + 1)]
+        self.gates = [snap(x + 0.34 + l / 2 + k * pitch) for k in range(ng)]
+        self.sources, self.drains = self.stripes[0::2], self.stripes[1::2]
+
+    def gate_bar(self, side=1, reach=()):
+        """Poly bar with a contact on every finger, beyond the top (side 1) or bottom (side -1), under a Metal1
+        bar that also spans the x positions in reach. Returns the bar's centre line."""
+        edge = self.top if side > 0 else self.y
+        half = max(self.l / 2, 0.15)
+        poly_y = (edge + side * 0.18, edge + side * 0.54)
+        box(self.cell, "poly", self.gates[0] - half, poly_y[0], self.gates[-1] + half, poly_y[1])
+        centre = edge + side * 0.39
+        for x in self.gates:
+            square(self.cell, "cont", x, centre, 0.16)
+        xs = [*self.gates, *reach]
+        horizontal(self.cell, "metal1", centre, min(xs) - 0.155, max(xs) + 0.155, 0.31)
+        return centre
+
+    def strap(self, stripes, y):
+        """Via1 on each stripe at height y, joined by a Metal2 strap."""
+        for x in stripes:
+            box(self.cell, "metal1", x - 0.105, y - 0.145, x + 0.105, y + 0.145)
+            square(self.cell, "via1", x, y, 0.19)
+        low, high = min(stripes) - 0.145, max(stripes) + 0.145
+        if high - low < 0.5:
+            low, high = (low + high) / 2 - 0.25, (low + high) / 2 + 0.25
+        horizontal(self.cell, "metal2", y, low, high)
+
+    def extend(self, stripes, y):
+        """Metal1 stripes carried on to height y (a rail)."""
+        for x in stripes:
+            vertical(self.cell, "metal1", x, self.y if y < self.y else self.top, y, 0.16)
+
+
+class Channel:
+    """Horizontal Metal2 tracks, one for each net. Stubs reach a track from Metal1 or Metal3 and drop a via."""
+
+    def __init__(self, cell, tracks):
+        self.cell, self.tracks, self.span = cell, tracks, {}
+
+    def tap(self, net, x, y, layer="metal3"):
+        """A vertical stub from (x, y) to the net's track."""
+        track = self.tracks[net]
+        side = 1 if track > y else -1
+        vertical(self.cell, layer, x, y - side * 0.145, track + side * 0.145)
+        square(self.cell, "via1" if layer == "metal1" else "via2", x, track, 0.19)
+        if layer == "metal3":
+            square(self.cell, "via2", x, y, 0.19)
+        self.reach(net, x)
+
+    def drop(self, net, x, low="metal2", high="metal4"):
+        """A via stack on the track, for a feeder on a higher metal."""
+        stack(self.cell, x, self.tracks[net], low, high)
+        self.reach(net, x)
+
+    def reach(self, net, x):
+        low, high = self.span.get(net, (x, x))
+        self.span[net] = (min(low, x), max(high, x))
+
+    def draw(self):
+        for net, (low, high) in self.span.items():
+            horizontal(self.cell, "metal2", self.tracks[net], low - 0.245, high + 0.245)
+
+
+def resistor(cell, kit, x, y, l):
+    """rppd, w=0.5u, lying along x from (x, y) with its body under y. Returns the centres of the two heads."""
+    cell.add(gdstk.Reference(kit.device("rppd", w="0.5u", l=f"{l}u", b=0), (x, y), rotation=-math.pi / 2))
+    return (snap(x - 0.28), snap(y - 0.25)), (snap(x + l + 0.28), snap(y - 0.25))
+
+
+def mim(cell, kit, x, y, side):
+    """cap_cmim with its MIM's lower left at (x, y)."""
+    cell.add(gdstk.Reference(kit.device("cmim", w=f"{side}u", l=f"{side}u"), (x, y)))
+
+
+def tap_strip(cell, kit, kind, x0, x1, y):
+    """ptap1 (Activ 0.5 high) or ntap1 (1 um high, NBL.a) from x0 to x1, Activ bottom at y."""
+    height = 0.5 if kind == "ptap1" else 1.0
+    cell.add(gdstk.Reference(kit.device(kind, w=f"{round(x1 - x0, 3)}u", l=f"{height}u"), (x0, y)))
+
+
+# capacitor bank
+
+# Slices from left to right: dummy, then bits placed so that each bit's centroid is the
+# array's centre, then dummy.
+PATTERN = [None, 3, 2, 3, 1, 3, 2, 3, 0, 3, 2, 3, 1, 3, 2, 3, None]
+PITCH = 7.0
+# Wide pitches keep the coupling between the drain buses, which adds to an off bit's
+# drain capacitance and shrinks the step, to a few fF.
+GATE_TRACK = {3: 8.3, 2: 9.3, 1: 10.3, 0: 11.3}      # Metal2
+DRAIN_TRACK = {0: 12.4, 1: 13.9, 2: 15.4, 3: 16.9}   # Metal3
+
+
+def cap_bank(kit):
+    cell = gdstk.Cell("cap_bank")
+    gates = Channel(cell, {bit: y for bit, y in GATE_TRACK.items()})
+    drains = {}
+
+    # rail and substrate tie
+    horizontal(cell, "metal1", 0.3, 0, 121.0, 0.6)
+    tap_strip(cell, kit, "ptap1", 1.5, 120.0, 0.05)
+
+    # slices: a 12 um switch under a 4.6 um MIM; the drain rises on Metal4 to the bottom plate
+    for position, bit in enumerate(PATTERN):
+        x = 2.0 + position * PITCH
+        switch = Mos(cell, kit, "nmos", x + 1.64, 1.2, 12, 0.13, 2)
+        mim(cell, kit, x, 18.0, 4.6)
+        bar = switch.gate_bar()
+        drain = switch.drains[0]
+        box(cell, "metal1", drain - 0.105, 4.055, drain + 0.105, 4.345)
+        stack(cell, drain, 4.2, "metal1", "metal4", pads=False)
+        vertical(cell, "metal4", drain, 4.055, 17.845)
+        square(cell, "via4", drain, 17.7, 0.19)
+        if bit is None:
+            # dummy: every terminal on vss, the top plate tied over the bottom plate's extension
+            switch.extend(switch.stripes, 0.3)
+            horizontal(cell, "metal1", bar, x + 0.7, switch.gates[0], 0.31)
+            vertical(cell, "metal1", x + 0.8, 0.3, bar)
+            outside = x - 1.6 if position == 0 else x + 6.2
+            stack(cell, outside, 20.3, "metal5", "topmetal1")
+            box(cell, "metal5", outside, 19.98, x + 2.3, 20.62)
+            horizontal(cell, "topmetal1", 20.3, outside, x + 2.3, 1.64)
+            continue
+        switch.extend(switch.sources, 0.3)
+        gates.tap(bit, switch.gates[0], bar, "metal1")
+        square(cell, "via3", drain, DRAIN_TRACK[bit], 0.19)
+        low, high = drains.get(bit, (drain, drain))
+        drains[bit] = (min(low, drain), max(high, drain))
+
+    # tank plate over every top plate but the dummies'
+    box(cell, "topmetal1", 9.41, 18.41, 2.0 + 15 * PITCH + 4.19, 22.19)
+    label(cell, "tank", 58.0, 20.3, "topmetal1")
+
+    # vdd/2 divider of each bit, upper resistor above lower one, joined at their left heads
+    for pair, bit in enumerate((3, 2, 1, 0)):
+        middle, top = resistor(cell, kit, 2.0, -1.2 - 3.0 * pair, 100)
+        lower, bottom = resistor(cell, kit, 3.0, -2.7 - 3.0 * pair, 100)
+        vertical(cell, "metal1", middle[0], lower[1], middle[1])
+        horizontal(cell, "metal1", lower[1], middle[0] - 0.105, lower[0] + 0.105)
+        if pair:
+            vertical(cell, "metal1", top[0], top[1], top[1] + 3.0)
+        vertical(cell, "metal1", bottom[0], bottom[1], 0.3)
+
+        # feeder up the left side to the bit's drain track
+        feeder = -0.4 - 0.6 * pair
+        stack(cell, *middle, "metal1", "metal2")
+        horizontal(cell, "metal2", middle[1], feeder - 0.19, middle[0])
+        stack(cell, feeder, middle[1], "metal2", "metal4")
+        vertical(cell, "metal4", feeder, middle[1], DRAIN_TRACK[bit])
+        stack(cell, feeder, DRAIN_TRACK[bit], "metal3", "metal4")
+        drains[bit] = (feeder, drains[bit][1])
+    label(cell, "vdd", 102.28, -1.45)
+    for bit, (low, high) in drains.items():
+        horizontal(cell, "metal3", DRAIN_TRACK[bit], low - 0.245, high + 0.245, 0.21)
+
+    # gate resistors from the ports, and the padding MIMs that slow the edges
+    padding = {2: (41.0, 3.5), 1: (50.0, 4.5), 0: (59.0, 5.0)}
+    for row, bit in enumerate((3, 2, 1, 0)):
+        port, end = resistor(cell, kit, 2.0, -13.2 - 1.5 * row, 30)
+        label(cell, f"b{bit}", *port)
+        feeder = 33.6 + 0.6 * row
+        far = feeder
+        if bit in padding:
+            # top plate reached through TopMetal1 from a Metal5 island beside it
+            x, side = padding[bit]
+            mim(cell, kit, x, end[1] - side / 2, side)
+            box(cell, "metal5", x - 0.6, -20.0, x + side + 0.6, end[1] - side / 2)
+            far = x - 2.4
+            stack(cell, far, end[1], "metal2", "topmetal1")
+            horizontal(cell, "topmetal1", end[1], far, x + 0.6, 1.64)
+        stack(cell, *end, "metal1", "metal2")
+        horizontal(cell, "metal2", end[1], end[0], far + 0.19)
+        stack(cell, feeder, end[1], "metal2", "metal4")
+        vertical(cell, "metal4", feeder, end[1], GATE_TRACK[bit])
+        gates.drop(bit, feeder)
+
+    # padding MIMs' bottom plates to the rail
+    box(cell, "metal5", 40.4, -20.4, 65.19, -20.0)
+    vertical(cell, "metal5", 65.0, -20.4, 0.49, 0.38)
+    stack(cell, 65.0, 0.3, "metal1", "metal5")
+
+    gates.draw()
+    label(cell, "vss", 1.0, 0.3)
+    return cell
+
+
+# tuned buffer
+
+def tuned_buffer(kit):
+    cell = gdstk.Cell("tuned_buffer")
+    channel = Channel(cell, {"en": 5.4, "enb": 6.0, "nm": 6.6, "pb": 7.2, "nb": 7.8})
+
+    # rails and substrate tie
+    horizontal(cell, "metal1", 0.3, 0, 36.2, 0.6)
+    tap_strip(cell, kit, "ptap1", 2.0, 36.0, 0.05)
+    box(cell, "psd", 1.7, 0.12, 2.1, 0.48)
+    horizontal(cell, "metal1", 12.3, 0, 19.7, 1.0)
+
+    # enable inverter
+    cell.add(gdstk.Reference(kit.stdcell("sg13g2_inv_1"), (0.3, 0.3)))
+    vertical(cell, "metal1", 0.5, 4.1, 12.0)
+    for net, (x, y) in {"en": (0.72, 1.985), "enb": (1.27, 3.1)}.items():
+        square(cell, "via1", x, y, 0.19)
+        square(cell, "metal2", x, y, 0.29, 0.5)
+        channel.tap(net, x, y)
+
+    # nb pull-down
+    off = Mos(cell, kit, "nmos", 2.6, 1.2, 1, 0.13)
+    off.extend(off.sources, 0.3)
+    off.strap(off.drains, 1.7)
+    channel.tap("nb", off.drains[0], 1.7)
+    channel.tap("enb", off.gates[0], off.gate_bar(), "metal1")
+
+    # reference from nbias and its enable
+    reference = Mos(cell, kit, "nmos", 4.0, 1.2, 2, 1)
+    reference.extend(reference.sources, 0.3)
+    reference.strap(reference.drains, 2.2)
+    channel.tap("nm", reference.drains[0], 2.2)
+    label(cell, "nbias", reference.gates[0], reference.gate_bar())
+    switch = Mos(cell, kit, "nmos", 6.2, 1.2, 2, 0.13)
+    switch.strap(switch.sources, 1.7)
+    switch.strap(switch.drains, 2.7)
+    channel.tap("nm", switch.sources[0], 1.7)
+    channel.tap("pb", switch.drains[0], 2.7)
+    channel.tap("en", switch.gates[0], switch.gate_bar(), "metal1")
+
+    # replica diode
+    diode = Mos(cell, kit, "nmos", 7.6, 1.2, 6, 0.13, 2)
+    diode.extend(diode.sources, 0.3)
+    diode.strap(diode.drains, 3.2)
+    channel.tap("nb", diode.drains[0], 3.2)
+    channel.tap("nb", diode.gates[1], diode.gate_bar(), "metal1")
+
+    # PMOS mirror 1:2, interdigitated: mirror, diode, mirror, mirror, diode, mirror
+    units = [Mos(cell, kit, "pmos", x, 8.8, 2, 1) for x in (3.0, 5.0, 7.0, 9.0, 11.0, 13.0)]
+    diodes, mirrors = units[1::3], [units[0], units[2], units[3], units[5]]
+    bar = units[0].gate_bar(-1, reach=[units[-1].drains[0]])
+    for unit in units:
+        unit.extend(unit.sources, 12.0)
+    for unit in units[1:]:
+        unit.gate_bar(-1)
+    for unit in diodes:
+        unit.extend(unit.drains, bar)
+    channel.tap("pb", 4.2, bar, "metal1")
+    mirrors[0].strap([unit.drains[0] for unit in mirrors], 9.8)
+    channel.tap("nb", 9.6, 9.8)
+    pull_up = Mos(cell, kit, "pmos", 15.2, 8.8, 1, 0.13)
+    pull_up.extend(pull_up.sources, 12.0)
+    pull_up.strap(pull_up.drains, 9.3)
+    channel.tap("pb", pull_up.drains[0], 9.3)
+    channel.tap("en", pull_up.gates[0], pull_up.gate_bar(-1), "metal1")
+    box(cell, "nwell", 2.69, 8.49, 16.32, 13.04)
+    box(cell, "psd", 2.82, 8.5, 16.19, 11.1)
+    tap_strip(cell, kit, "ntap1", 2.8, 16.2, 11.8)
+
+    # nb decoupling
+    mim(cell, kit, 3.0, 15.0, 8)
+    stack(cell, 11.3, 15.0, "metal4", "metal5")
+    vertical(cell, "metal4", 11.3, 0.3, 15.0)
+    stack(cell, 11.3, 0.3, "metal1", "metal4")
+    stack(cell, 1.4, 19.0, "metal4", "topmetal1")
+    horizontal(cell, "topmetal1", 19.0, 1.4, 4.0, 1.64)
+    vertical(cell, "metal4", 1.4, channel.tracks["nb"], 19.0)
+    channel.drop("nb", 1.4)
+
+    # gain stage under the cascode, their mid node on Metal2 columns over the odd stripes
+    stage = Mos(cell, kit, "nmos", 20.0, 1.2, 32, 0.13, 8)
+    cascode = Mos(cell, kit, "nmos", 20.0, 6.6, 32, 0.13, 8)
+    stage.extend(stage.sources, 0.3)
+    for x in stage.drains:
+        for y in (3.7, 4.2, 4.7, 7.1, 7.6, 8.1):
+            box(cell, "metal1", x - 0.105, y - 0.145, x + 0.105, y + 0.145)
+            square(cell, "via1", x, y, 0.19)
+        vertical(cell, "metal2", x, 3.555, 8.245, 0.29)
+    horizontal(cell, "metal2", 5.9, stage.drains[0] - 0.145, stage.drains[-1] + 0.145)
+
+    # tank: every cascode drain on a Metal2 column, all joined by a Metal3 plate
+    for x in cascode.sources:
+        box(cell, "metal1", x - 0.105, 6.955, x + 0.105, 10.245)
+        for k in range(7):
+            square(cell, "via1", x, 7.1 + 0.5 * k, 0.19)
+        vertical(cell, "metal2", x, 6.955, 10.245, 0.29)
+        for k in range(4):
+            square(cell, "via2", x, 8.6 + 0.5 * k, 0.19)
+    box(cell, "metal3", cascode.stripes[0] - 0.145, 8.45, cascode.stripes[-1] + 0.145, 10.25)
+    label(cell, "tank", 22.2, 9.35, "metal3")
+
+    # cascode gate to vdd
+    stack(cell, 19.4, cascode.gate_bar(-1, reach=[19.4]), "metal1", "metal4")
+    vertical(cell, "metal4", 19.4, 6.21, 12.3)
+    stack(cell, 19.4, 12.3, "metal1", "metal4")
+
+    # input coupling capacitor, its bottom plate on the gate
+    mim(cell, kit, 26.6, 1.0, 9)
+    stack(cell, 26.3, stage.gate_bar(reach=[26.3]), "metal1", "metal5")
+    label(cell, "osc", 31.1, 5.5, "topmetal1")
+
+    # gate bias resistor from nb
+    nb_end, gate_end = resistor(cell, kit, 1.0, -1.0, 40)
+    stack(cell, *nb_end, "metal1", "metal4")
+    vertical(cell, "metal4", nb_end[0], nb_end[1], channel.tracks["nb"])
+    channel.drop("nb", nb_end[0])
+    stack(cell, *gate_end, "metal1", "metal5")
+    horizontal(cell, "metal5", gate_end[1], 35.71, gate_end[0], 0.38)
+    vertical(cell, "metal5", 35.9, gate_end[1], 0.6, 0.38)
+
+    channel.draw()
+    label(cell, "en", 0.72, channel.tracks["en"], "metal2")
+    label(cell, "vdd", 1.0, 12.3)
+    label(cell, "vss", 1.0, 0.3)
+    return cell
+
+
+# envelope detector
+
+def env_detector(kit):
+    cell = gdstk.Cell("env_detector")
+    channel = Channel(cell, {"on": 7.4, "onb": 8.0, "nm": 8.6, "nx": 9.2, "rs": 9.8, "vb": 10.4,
+                             "env": 11.0, "gate": 11.6, "pb": 12.2})
+
+    # rails and substrate tie
+    horizontal(cell, "metal1", 0.3, 0, 81.6, 0.6)
+    tap_strip(cell, kit, "ptap1", 2.0, 80.0, 0.05)
+    box(cell, "psd", 1.7, 0.12, 2.1, 0.48)
+    horizontal(cell, "metal1", 16.8, 0, 21.0, 1.0)
+
+    # power-down inverter
+    cell.add(gdstk.Reference(kit.stdcell("sg13g2_inv_1"), (0.3, 0.3)))
+    vertical(cell, "metal1", 0.5, 4.1, 16.5)
+    for net, (x, y) in {"on": (0.72, 1.985), "onb": (1.27, 3.1)}.items():
+        square(cell, "via1", x, y, 0.19)
+        square(cell, "metal2", x, y, 0.29, 0.5)
+        channel.tap(net, x, y)
+
+    # vb pull-down
+    off = Mos(cell, kit, "nmos", 2.6, 1.2, 1, 0.13)
+    off.extend(off.sources, 0.3)
+    off.strap(off.drains, 1.7)
+    channel.tap("vb", off.drains[0], 1.7)
+    channel.tap("onb", off.gates[0], off.gate_bar(), "metal1")
+
+    # nbias mirror, interdigitated: bleed, reference, bleed
+    bleed_a, reference, bleed_b = (Mos(cell, kit, "nmos", x, 1.2, 2, 1) for x in (4.0, 6.0, 8.0))
+    for device in (bleed_a, reference, bleed_b):
+        device.extend(device.sources, 0.3)
+        device.strap(device.drains, 2.2)
+        device.gate_bar()
+    horizontal(cell, "metal1", 3.59, bleed_a.gates[0] - 0.155, bleed_b.gates[0] + 0.155, 0.31)
+    label(cell, "nbias", 6.0, 3.59)
+    channel.tap("nx", bleed_a.drains[0], 2.2)
+    channel.tap("nm", reference.drains[0], 2.2)
+    channel.tap("nx", bleed_b.drains[0], 2.2)
+
+    # enable of the reference
+    switch = Mos(cell, kit, "nmos", 10.2, 1.2, 2, 0.13)
+    switch.strap(switch.sources, 1.7)
+    switch.strap(switch.drains, 2.7)
+    channel.tap("nm", switch.sources[0], 1.7)
+    channel.tap("pb", switch.drains[0], 2.7)
+    channel.tap("on", switch.gates[0], switch.gate_bar(), "metal1")
+
+    # bleed switch
+    bleed = Mos(cell, kit, "nmos", 11.6, 1.2, 4, 0.13)
+    bleed.strap(bleed.sources, 2.0)
+    bleed.strap(bleed.drains, 4.0)
+    channel.tap("nx", bleed.sources[0], 2.0)
+    channel.tap("env", bleed.drains[0], 4.0)
+    channel.tap("on", bleed.gates[0], bleed.gate_bar(), "metal1")
+
+    # replica, diode connected
+    replica = Mos(cell, kit, "nmos", 13.0, 1.2, 20, 0.13, 4)
+    replica.strap(replica.sources, 2.0)
+    replica.strap(replica.drains, 4.5)
+    channel.tap("rs", replica.sources[1], 2.0)
+    channel.tap("vb", replica.drains[0], 4.5)
+    channel.tap("vb", replica.gates[1], replica.gate_bar(), "metal1")
+
+    # follower
+    follower = Mos(cell, kit, "nmos", 16.0, 1.2, 40, 0.13, 8)
+    follower.strap(follower.sources, 2.0)
+    follower.strap(follower.drains, 4.5)
+    channel.tap("env", follower.sources[1], 2.0)
+    vertical(cell, "metal3", follower.drains[2], 4.355, 16.8)
+    square(cell, "via2", follower.drains[2], 4.5, 0.19)
+    stack(cell, follower.drains[2], 16.8, "metal1", "metal3")
+    channel.tap("gate", follower.gates[3], follower.gate_bar(), "metal1")
+
+    # PMOS mirror, interdigitated: diode, mirror, mirror, diode
+    units = [Mos(cell, kit, "pmos", x, 13.3, 2, 1) for x in (4.0, 6.0, 8.0, 10.0)]
+    diodes, mirrors = units[0::3], units[1:3]
+    bar = units[0].gate_bar(-1, reach=[units[-1].drains[0]])
+    for unit in units:
+        unit.extend(unit.sources, 16.5)
+    for unit in units[1:]:
+        unit.gate_bar(-1)
+    for unit in diodes:
+        unit.extend(unit.drains, bar)
+    channel.tap("pb", 6.2, bar, "metal1")
+    mirrors[0].strap(mirrors[0].drains + mirrors[1].drains, 14.3)
+    channel.tap("vb", 8.5, 14.3)
+    pull_up = Mos(cell, kit, "pmos", 12.2, 13.3, 1, 0.13)
+    pull_up.extend(pull_up.sources, 16.5)
+    pull_up.strap(pull_up.drains, 13.8)
+    channel.tap("pb", pull_up.drains[0], 13.8)
+    channel.tap("on", pull_up.gates[0], pull_up.gate_bar(-1), "metal1")
+    box(cell, "nwell", 3.69, 12.99, 13.32, 17.54)
+    box(cell, "psd", 3.82, 13.0, 13.19, 15.6)
+    tap_strip(cell, kit, "ntap1", 3.8, 13.2, 16.3)
+
+    # replica lift and gate bias resistors
+    rs_end, vss_end = resistor(cell, kit, 1.0, -1.0, 80)
+    stack(cell, *rs_end, "metal1", "metal4")
+    vertical(cell, "metal4", rs_end[0], rs_end[1], channel.tracks["rs"])
+    channel.drop("rs", rs_end[0])
+    vertical(cell, "metal1", vss_end[0], vss_end[1], 0.3)
+    vb_end, gate_end = resistor(cell, kit, 2.5, -2.5, 40)
+    stack(cell, *vb_end, "metal1", "metal4")
+    vertical(cell, "metal4", vb_end[0], vb_end[1], channel.tracks["vb"])
+    channel.drop("vb", vb_end[0])
+    stack(cell, *gate_end, "metal1", "metal5")
+    vertical(cell, "metal5", gate_end[0], gate_end[1], 0.6, 0.38)
+
+    # vb decoupling
+    mim(cell, kit, 3.0, 19.5, 8)
+    stack(cell, 11.3, 20.0, "metal4", "metal5")
+    vertical(cell, "metal4", 11.3, 0.3, 20.0)
+    stack(cell, 11.3, 0.3, "metal1", "metal4")
+    stack(cell, 1.3, 23.5, "metal4", "topmetal1")
+    horizontal(cell, "topmetal1", 23.5, 1.3, 4.0, 1.64)
+    vertical(cell, "metal4", 1.3, channel.tracks["vb"], 23.5)
+    channel.drop("vb", 1.3)
+
+    # coupling capacitor from the tank
+    mim(cell, kit, 23.6, 1.0, 20)
+    channel.drop("gate", 23.3, high="metal5")
+    label(cell, "tank", 33.6, 11.0, "topmetal1")
+
+    # hold capacitor
+    mim(cell, kit, 48.0, 1.0, 30)
+    channel.drop("env", 45.8, high="topmetal1")
+    horizontal(cell, "topmetal1", 11.0, 45.8, 49.0, 1.64)
+    label(cell, "env", 46.5, 11.0, "topmetal1")
+    for x in (50.0, 60.0, 70.0):
+        stack(cell, x, 0.3, "metal1", "metal5")
+
+    channel.draw()
+    label(cell, "on", 0.72, channel.tracks["on"], "metal2")
+    label(cell, "vdd", 1.0, 16.8)
+    label(cell, "vss", 1.0, 0.3)
+    return cell
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default="build/gds")
+    parser.add_argument("cells", nargs="*", default=["tuned_buffer", "cap_bank", "env_detector"])
+    args = parser.parse_args()
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    with tempfile.TemporaryDirectory() as folder:
+        kit = Kit(folder)
+        for name in args.cells:
+            top = globals()[name](kit)
+            library = gdstk.Library()
+            library.add(top, *top.dependencies(True))
+            library.write_gds(str(out / f"{name}.gds"))
+            print(f"{out / name}.gds")
+
+
+if __name__ == "__main__":
+    main()

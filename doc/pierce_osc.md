@@ -1,10 +1,10 @@
 # Pierce oscillator
 
-The oscillator is an inverter-based Pierce on the off-chip FBAR, after section 3.1.2 of the reference thesis (Paidimarri, *Architecture for Ultra-low Power Multi-channel Transmitters for Body Area Networks using RF Resonators*). A CMOS inverter sits between the core nodes `gate` (xi side) and `osc` (xo side), biased by a 56 kohm rppd feedback resistor. Its PMOS source is fed by a PMOS mirror of `nbias` at 23 x 20 uA and bypassed by 7.3 pF of cap_cmim, so both devices add their gm while the supply current stays fixed. About 3.8 ohm of rppd sits between each pad and its core node. The trim bank hangs on `gate`, as in section 3.1.4, because `osc` already carries the buffer.
+The oscillator is an inverter-based Pierce on the off-chip FBAR, after section 3.1.2 of the reference thesis (Paidimarri, *Architecture for Ultra-low Power Multi-channel Transmitters for Body Area Networks using RF Resonators*). A CMOS inverter sits between the core nodes `gate` (xi side) and `osc` (xo side), biased by a 56 kohm rppd feedback resistor. Its PMOS source is fed by a PMOS mirror of `nbias` at 23 x 20 uA and bypassed by 7.3 pF of cap_cmim, so both devices add their gm while the supply current stays fixed. A short rppd (60 by 0.7 um) sits between each pad and its core node. The trim bank hangs on `gate`, as in section 3.1.4, because `osc` already carries the buffer.
 
 | Port | Description |
 |---|---|
-| `xi`, `xo` | pads, resonator side of the 3.8 ohm pad resistors |
+| `xi`, `xo` | pads, resonator side of the pad resistors |
 | `osc` | core node on the xo side, drives the buffer's coupling capacitor |
 | `en` | enable, active high, from a kit cell |
 | `nbias` | bias line, 10 uA per 2 um finger at L = 1 um |
@@ -23,16 +23,16 @@ Each trim bit is a cap_cmim (25, 50, 100 and 200 fF drawn) in series with an NMO
 
 While `en` is low, both core nodes are pulled to `vdd` and the NMOS foot is open. A local two-stage driver closes the 80 um foot within about 50 ps of the kit cell's edge, and `osc` falls by about 0.95 V in 0.2 ns. The gate follows `osc` down through Cp and Cgd (by about 0.6 V), so the step across the resonator is about 0.35 V and the kick seeds 0.2 to 0.28 mA of motional current, not the 0.5 mA of a full vdd step. Holding `gate` up during the fall would double the kick but leave it near `vdd` afterwards, to settle through the feedback resistor for about 100 ns, which costs more than it gains. After the kick the gate sits 60 to 80 mV above the inverter's trip point and `osc` near 0.1 V, and the 56 kohm feedback resistor brings `osc` back to its DC level over about 150 ns (at tt, `osc` averages 0.15 V 50 ns after enable and 0.33 V after 150 ns).
 
-| Corner | Trim | gm (mS) | gm,crit (mS) | Growth tau (ns) | Bondwire mode damped up to (mS) |
-|---|---|---|---|---|---|
-| tt | 8 | 14.1 | 6.1 | 64 | 38 |
-| slow_cold | 8 | 13.0 | 6.4 | 76 | 44 |
-| fast_hot | 8 | 14.0 | 5.8 | 64 | 33 |
-| fast_hot | 0 | 14.0 | 5.2 | 59 | 29 |
-| ss, 70 C, 1.08 V | 8 | 12.0 | 6.4 | 87 | 43 |
-| ff, 70 C, 1.08 V | 8 | 13.1 | 5.8 | 69 | 33 |
+| Corner | gm (mS) | gm,crit (mS) | Growth tau (ns) | Bondwire mode damped up to (mS) |
+|---|---|---|---|---|
+| tt | 14.1 | 5.6 | 59 | 36.6 |
+| slow_cold | 13.0 | 5.8 | 68 | 41.2 |
+| fast_hot | 14.0 | 5.4 | 60 | 32.1 |
+| ff, 70 C, 1.08 V | 13.1 | 5.3 | 64 | 32.1 |
+| ss, 0 C, 1.08 V, res and cap bcs | 12.9 | 5.1 | 62 | 31.2 |
+| ff, 70 C, 1.32 V, res and cap wcs | 14.0 | 6.2 | 64 | 42.4 |
 
-These come from `benches/osc_loop.py`, which runs ngspice on the kit's models for the operating point and the admittances of the chip (oscillator, pads and tuned buffer) at `xi`, `xo`, `gate` and `osc` from 1 to 31 GHz. It closes them with the bondwires and the BVD model from `models/offchip.spice` and finds the poles by Newton's method, with the chip's admittances continued off the jw axis by a polynomial fitted around each pole. The bondwire mode sits at 10.2 to 10.6 GHz and decays at 2.7 to 4.4 per ns. The script exits non-zero when any pole other than the resonator's is undamped at the given corner and trim (fast_hot and trim 0 by default).
+All at trim 0, where the start-up gm is largest, with the tuned buffer extracted from its layout as load. They come from the `osc_poles` bench (`benches/osc_loop.py`, rows `bondwire_damping` at every corner, recorded by `make osc-loop` in `runs/osc-loop.txt` and by `make crossings` in `runs/crossings-osc_poles.txt`), which runs ngspice on signoff's kit header and cell netlists for the operating point and the admittances of the chip (oscillator, pads and tuned buffer) at `xi`, `xo`, `gate` and `osc` from 1 to 31 GHz. It closes them with the bondwires and the BVD model from `models/offchip.spice` and finds the poles by Newton's method, with the chip's admittances continued off the jw axis by a polynomial fitted around each pole. The bondwire mode sits at 10.2 to 10.6 GHz and decays at 2.7 to 4.4 per ns. It prints the gm up to which the worst other pole stays damped, found by bisection on an added transconductance. The first cut's 0.6 um pad resistors reached only 28.8 mS at fast_hot, under the 30 mS budget, so they were drawn 0.7 um long.
 
 ## Results
 
