@@ -1,29 +1,39 @@
-LATOS decide: envelope detector, ping-pong track-and-holds, swap crossbar and StrongARM
+LATOS decide: the buffer's tank waveform into the detector, ping-pong track-and-holds, swap crossbar and StrongARM
 
 * supplies
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 
-* Carrier amplitude at the source in volts: a ladder of steps of 1.5, 3, 4.5, 6 and 7.5 mV,
-* each up and down. Step k (1 to 10) starts at 40 + 100 k ns, and track-and-hold B takes the
-* present sample on odd steps, A on even ones. Odd sizes go up then down and even sizes down
-* then up, so both crossbar polarities see the ladder.
-.param a0=0.267
-Vamp amp 0 PWL(0 {a0}
-+ 140n {a0} 142n {a0+1.5m} 240n {a0+1.5m} 242n {a0}
-+ 340n {a0} 342n {a0-3m}   440n {a0-3m}   442n {a0}
-+ 540n {a0} 542n {a0+4.5m} 640n {a0+4.5m} 642n {a0}
-+ 740n {a0} 742n {a0-6m}   840n {a0-6m}   842n {a0}
-+ 940n {a0} 942n {a0+7.5m} 1040n {a0+7.5m} 1042n {a0})
+* Fundamental at the tank in volts, a ladder of steps of 1 to 5 units, each up and down.
+* Step k (1 to 10) starts at 40 + 100 k ns, and track-and-hold B takes the present sample on
+* odd steps, A on even ones. Odd sizes go up then down and even sizes down then up, so both
+* crossbar polarities see the ladder. The post script measures every step at the tank. The
+* carrier rises over 20 ns, as the buffer's does when it is enabled. Started at full swing in
+* the operating point, the envelope settled for about 200 ns and the first two samples read
+* 20 mV apart.
+.param a0=0.392 unit=1.5m
+Vamp amp 0 PWL(0 0 20n {a0}
++ 140n {a0} 142n {a0+unit}   240n {a0+unit}   242n {a0}
++ 340n {a0} 342n {a0-2*unit} 440n {a0-2*unit} 442n {a0}
++ 540n {a0} 542n {a0+3*unit} 640n {a0+3*unit} 642n {a0}
++ 740n {a0} 742n {a0-4*unit} 840n {a0-4*unit} 842n {a0}
++ 940n {a0} 942n {a0+5*unit} 1040n {a0+5*unit} 1042n {a0})
 
-* tank: a 2.479 GHz carrier on vdd through the tank's 500 ohm, 267 mV at the source for 250 mV at the tank
-Btank tanksrc 0 V = v(vdd) + v(amp)*sin(2*3.14159265358979*2.479e9*time)
-Rtank tanksrc tank 500
+* The tank waveform of the buffer at its best code: the extracted core at code 8 and tt
+* carries 4.74% second harmonic at 112 degrees and 0.71% third at 323 degrees against the
+* fundamental, as cosine phases (the extracted sweep at tt). Its shape is held over the ladder. The 40 ohm source
+* is the tank's impedance near the second harmonic, where the tank capacitance shorts it.
+.param fc=2.4718g h2=0.0474 p2=112 h3=0.0071 p3=323
+Btank tanksrc 0 V = v(vdd) + v(amp)*(cos(2*pi*fc*time)
++ + h2*cos(4*pi*fc*time + p2*pi/180) + h3*cos(6*pi*fc*time + p3*pi/180))
+Rtank tanksrc tank 40
 
-* bias and detector
+* bias and enables
 Ibias vdd ibias 10u
 Xbias ibias vss bias_ref
 Ron vdd on 1k
+
+* detector
 Xdet tank env on ibias vdd vss env_detector
 XCWenv env vss cparasitic c=15f
 
@@ -63,99 +73,11 @@ XCMP holdA holdB clk straight cross dec vdd vss strongarm
 XLOAD decload dec vdd vss sg13g2_inv_1
 
 .control
-* No resonator here, so 40 ps steps (10 a carrier cycle) are enough: against 10 ps the held
-* differences move by under 0.1 mV and the run takes a third of the time.
-save v(dec) v(holdA) v(holdB) v(xcmp.inp) v(xcmp.inn) v(env) v(tank) v(vdd)
-tran 10p 1140n 0 40p
-let half = 0.5*v(vdd)[0]
-let heldwave = v(holda) - v(holdb)
-let gatewave = v(xcmp.inp) - v(xcmp.inn)
-
-* tank amplitude against the source, near the end at a0
-meas tran tankmax max v(tank) from=1100n to=1110n
-meas tran tankmin min v(tank) from=1100n to=1110n
-let ratio = (tankmax - tankmin)/2/0.267
-
-* per step: expected sign of holdA - holdB, decisions, held and swapped differences
-let sizes = vector(10)
-let right = vector(10)
-let held = vector(10)
-let swapped = vector(10)
-let settle = vector(10)
-let k = 1
-while k <= 10
-  let start = 40e-9 + 100e-9*k
-  let pair = floor((k+1)/2)
-  let size = 1.5*pair
-  let rising = 1
-  if (k % 2) = 0
-    let rising = 0
-  end
-  if (pair % 2) = 0
-    let rising = 1 - rising
-  end
-  * A - B is positive when A is present and rising, or B is present and falling
-  let apresent = 1 - (k % 2)
-  let expect = 0
-  if apresent = rising
-    let expect = 1
-  end
-  let t1 = start + 79.5e-9
-  let t2 = start + 99.5e-9
-  let th = start + 49.5e-9
-  let ts = start + 59.5e-9
-  let tx = start + 89.5e-9
-  let te1 = start + 40e-9
-  let te2 = te1 + 403.4e-12
-  let tf1 = start + 94e-9
-  let tf2 = tf1 + 403.4e-12
-  meas tran first find v(dec) at=$&t1
-  meas tran second find v(dec) at=$&t2
-  meas tran dheld find heldwave at=$&th
-  meas tran dseen find gatewave at=$&ts
-  meas tran dcross find gatewave at=$&tx
-  meas tran envearly avg v(env) from=$&te1 to=$&te2
-  meas tran envlate avg v(env) from=$&tf1 to=$&tf2
-  let dswap = -dcross
-  let index = k - 1
-  let sizes[index] = size
-  let held[index] = dheld
-  let swapped[index] = dswap
-  let settle[index] = abs(envearly - envlate)
-  let ok = 0
-  if (first > half) = expect
-    if (second < half) = expect
-      let ok = 1
-    end
-  end
-  let right[index] = ok
-  echo "step $&k size $&size expect $&expect first $&first second $&second held $&dheld seen $&dseen swapped $&dswap"
-  let k = k + 1
-end
-
-* smallest step from which every larger one resolves, at the tank
-let resolution = 99
-let k = 5
-let going = 1
-while k >= 1
-  if going = 1
-    let both = right[2*k-2] * right[2*k-1]
-    if both = 1
-      let resolution = sizes[2*k-1] * ratio
-    else
-      let going = 0
-    end
-  end
-  let k = k - 1
-end
-
-* swapped gain and detector settling on the largest step, up and down
-let gain = (swapped[8]/held[8] + swapped[9]/held[9])/2
-let settlemv = 1000*max(settle[8], settle[9])
-
-echo "tank_ratio = $&ratio"
-echo "resolution_mv = $&resolution"
-echo "swapped_gain = $&gain"
-echo "settle_mv = $&settlemv"
+* The tank's waveform comes from a source, with no resonance left to warp, so 20 ps steps
+* serve: against 10 ps the held differences move by under 0.06 mV.
+save v(tank) v(env) v(holda) v(holdb) v(xcmp.inp) v(xcmp.inn) v(dec)
+tran 20p 1140n 0 20p
+set filetype=binary
+write decide.raw
 .endc
 .end

@@ -116,11 +116,13 @@ def harmonics(time, signal, start, stop, frequency, count):
     return np.hypot(fit[1::2], fit[2::2])
 
 
-def resolution(steps, right):
+def resolution(steps, right, spread=0.05):
     """Smallest step size from which every larger step was decided right.
 
-    Steps count by size, whatever their sign. Fails when the largest step itself was
-    decided wrong, since the resolution then lies beyond the steps given.
+    Steps count by size, whatever their sign. Sizes within `spread` of the largest one in
+    their group are one ladder size (a step up and its step down), and a size counts as
+    resolved only when every step of it was. Fails when the largest size itself was decided
+    wrong, since the resolution then lies beyond the steps given.
     """
     sizes = np.abs(np.asarray(steps, dtype=float))
     right = np.asarray(right)
@@ -129,11 +131,16 @@ def resolution(steps, right):
     if not np.all(np.isfinite(sizes)) or not np.all(np.isin(right, [0, 1])):
         raise MeasureError("a step that is not a number or a decision that is not true or false")
     right = right.astype(bool)
+    order = np.argsort(sizes)[::-1]
     smallest = None
-    for size in np.unique(sizes)[::-1]:
-        if not right[sizes == size].all():
+    index = 0
+    while index < order.size:
+        top = sizes[order[index]]
+        group = [position for position in order[index:] if sizes[position] >= top * (1 - spread)]
+        if not right[group].all():
             break
-        smallest = float(size)
+        smallest = float(min(sizes[group]))
+        index += len(group)
     if smallest is None:
         raise MeasureError(f"the largest step ({sizes.max():.4g}) is decided wrong")
     return smallest
