@@ -9,7 +9,7 @@ BUILD := build
 RTL_OUT := $(BUILD)/rtl
 
 .PHONY: all gmid sizing rtl rtl-bench layout layout-plot calibrate startup sweep decide core-sweep test pytest signoff \
-        ringdown osc-loop cal-60ff cal-peak84 crossings cal-crossing clean
+        ringdown osc-loop cal-60ff cal-peak84 crossings cal-crossing figures clean
 
 all: gmid rtl layout
 
@@ -70,8 +70,9 @@ CROSSING_BENCHES ?= startup osc_poles sweep decide
 crossings: all
 	mkdir -p runs
 	for bench in $(CROSSING_BENCHES); do \
-	  $(SIGNOFF) sim benches/crossings.toml $$bench --corner $(CROSSINGS) -j 3 \
+	  $(SIGNOFF) sim benches/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 -j 3 \
 	    --out build/signoff/crossings-$$bench | tee runs/crossings-$$bench.txt; \
+	  $(MAKE) -s figures RUN=build/signoff/crossings-$$bench >> runs/crossings-$$bench.txt; \
 	done
 
 # calibration at the worst crossing, the one with the lowest best-code amplitude in sweep
@@ -80,6 +81,13 @@ cal-crossing: all
 	mkdir -p runs
 	$(SIGNOFF) sim benches/crossings.toml calibrate --corner $(CROSSING) \
 	  --out build/signoff/cal-crossing | tee runs/cal-crossing-$(CROSSING).txt
+	$(MAKE) -s figures RUN=build/signoff/cal-crossing >> runs/cal-crossing-$(CROSSING).txt
+
+# every figure of a signoff sim run, since its summary lines are cut short
+figures:
+	@for log in $(RUN)/spec/*/*/post.log $(RUN)/spec/*/*/command.log; do \
+	  [ -f $$log ] || continue; echo "== $${log#$(RUN)/spec/}"; grep -E '^[a-z0-9_]+ = ' $$log; \
+	done
 
 # 60 fF more on the tank moves the best code from 9 to 7 at tt, so the climb turns back from
 # code 9 to code 7, the change with the largest switch-on kick

@@ -11,7 +11,7 @@ Vss vss 0 0
 * carrier rises over 20 ns, as the buffer's does when it is enabled. Started at full swing in
 * the operating point, the envelope settled for about 200 ns and the first two samples read
 * 20 mV apart.
-.param a0=0.392 unit=1.5m
+.param a0=0.395 unit=1.5m
 Vamp amp 0 PWL(0 0 20n {a0}
 + 140n {a0} 142n {a0+unit}   240n {a0+unit}   242n {a0}
 + 340n {a0} 342n {a0-2*unit} 440n {a0-2*unit} 442n {a0}
@@ -19,11 +19,11 @@ Vamp amp 0 PWL(0 0 20n {a0}
 + 740n {a0} 742n {a0-4*unit} 840n {a0-4*unit} 842n {a0}
 + 940n {a0} 942n {a0+5*unit} 1040n {a0+5*unit} 1042n {a0})
 
-* The tank waveform of the buffer at its best code: the extracted core at code 8 and tt
-* carries 4.74% second harmonic at 112 degrees and 0.71% third at 323 degrees against the
-* fundamental, as cosine phases (the extracted sweep at tt). Its shape is held over the ladder. The 40 ohm source
-* is the tank's impedance near the second harmonic, where the tank capacitance shorts it.
-.param fc=2.4718g h2=0.0474 p2=112 h3=0.0071 p3=323
+* The tank waveform of the buffer at its best code: in the extracted sweep at tt, code 7
+* carries 4.85% second harmonic at 96 degrees and 0.72% third at 298 degrees, as cosine phases
+* against the fundamental. Its shape is held over the ladder. The 40 ohm source is the tank's
+* impedance near the second harmonic, where the tank capacitance shorts it.
+.param fc=2.4718g h2=0.0485 p2=96 h3=0.0072 p3=298
 Btank tanksrc 0 V = v(vdd) + v(amp)*(cos(2*pi*fc*time)
 + + h2*cos(4*pi*fc*time + p2*pi/180) + h3*cos(6*pi*fc*time + p3*pi/180))
 Rtank tanksrc tank 40

@@ -123,7 +123,13 @@ Findings
      - ``decide`` fed the detector a pure sine, while the tank carries about 5% second harmonic near
        the best code whose phase turns with the code.
      - major
-     - DECIDE_FIX
+     - ``decide`` replays the tank waveform of the extracted core at its best code at tt
+       (4.85% second and 0.72% third harmonic, with their phases) through 40 ohm, and each
+       ladder step is measured as half the peak-to-peak swing at the tank from the raw file. A step
+       counts as resolved only with its twin of the other sign, so a failing step down is not
+       hidden behind a slightly larger step up. A first cut drove the real buffer and bank from a
+       carrier at ``osc``. It needed 10 ps steps for the tank, 5.5 minutes a sample against 2.3,
+       and its 30 samples resolved within 4.53 mV.
      - Rows ``decision`` (30 mismatch samples), ``decision_corners`` and ``swapped_gain``.
    * - 14
      - ``sweep`` ran with the detector on and a hold tracking, a state that the chip never runs in
@@ -167,6 +173,12 @@ Findings
        peak-to-peak swing by several mV a code, so the envelope's best code can sit below the
        amplitude's.
      - major
-     - DETECTOR_FIX
+     - Not fixed in this circuit. On the schematic the two best codes were equal at every corner
+       and crossing. On the extracted core the envelope's best code is one below the amplitude's
+       at fast_hot and at two of the three crossings. With the first layout at tt,
+       ``calibrate`` froze on that lower code, 1.33% below the best fixed code and inside the 3%
+       of ``cal_loss``. A detector that follows the swing or the fundamental is the fix. It
+       changes the block's architecture, so it waits for its own review, and the row stays on the
+       pending list.
      - The project's row ``detector_target`` (``sweep.env_code_error``, envelope's best code
        against the amplitude's, detector on, at every corner), and ``cal_loss``.

@@ -197,6 +197,7 @@ def tap_strip(cell, kit, kind, x0, x1, y):
 # array's centre, then dummy.
 PATTERN = [None, 3, 2, 3, 1, 3, 2, 3, 0, 3, 2, 3, 1, 3, 2, 3, None]
 PITCH = 7.0
+UNIT = 4.8                     # MIM side of one slice
 # Wide pitches keep the coupling between the drain buses, which adds to an off bit's
 # drain capacitance and shrinks the step, to a few fF.
 GATE_TRACK = {3: 8.3, 2: 9.3, 1: 10.3, 0: 11.3}      # Metal2
@@ -212,11 +213,11 @@ def cap_bank(kit):
     horizontal(cell, "metal1", 0.3, 0, 121.0, 0.6)
     tap_strip(cell, kit, "ptap1", 1.5, 120.0, 0.05)
 
-    # slices: a 12 um switch under a 4.6 um MIM; the drain rises on Metal4 to the bottom plate
+    # slices: a 12 um switch under a MIM; the drain rises on Metal4 to the bottom plate
     for position, bit in enumerate(PATTERN):
         x = 2.0 + position * PITCH
         switch = Mos(cell, kit, "nmos", x + 1.64, 1.2, 12, 0.13, 2)
-        mim(cell, kit, x, 18.0, 4.6)
+        mim(cell, kit, x, 18.0, UNIT)
         bar = switch.gate_bar()
         drain = switch.drains[0]
         box(cell, "metal1", drain - 0.105, 4.055, drain + 0.105, 4.345)
@@ -228,10 +229,11 @@ def cap_bank(kit):
             switch.extend(switch.stripes, 0.3)
             horizontal(cell, "metal1", bar, x + 0.7, switch.gates[0], 0.31)
             vertical(cell, "metal1", x + 0.8, 0.3, bar)
-            outside = x - 1.6 if position == 0 else x + 6.2
-            stack(cell, outside, 20.3, "metal5", "topmetal1")
-            box(cell, "metal5", outside, 19.98, x + 2.3, 20.62)
-            horizontal(cell, "topmetal1", 20.3, outside, x + 2.3, 1.64)
+            outside = x - 1.6 if position == 0 else x + UNIT + 1.6
+            middle = 18.0 + UNIT / 2
+            stack(cell, outside, middle, "metal5", "topmetal1")
+            box(cell, "metal5", outside, middle - 0.32, x + UNIT / 2, middle + 0.32)
+            horizontal(cell, "topmetal1", middle, outside, x + UNIT / 2, 1.64)
             continue
         switch.extend(switch.sources, 0.3)
         gates.tap(bit, switch.gates[0], bar, "metal1")
@@ -240,8 +242,8 @@ def cap_bank(kit):
         drains[bit] = (min(low, drain), max(high, drain))
 
     # tank plate over every top plate but the dummies'
-    box(cell, "topmetal1", 9.41, 18.41, 2.0 + 15 * PITCH + 4.19, 22.19)
-    label(cell, "tank", 58.0, 20.3, "topmetal1")
+    box(cell, "topmetal1", 9.41, 18.41, 2.0 + 15 * PITCH + UNIT - 0.41, 18.0 + UNIT - 0.41)
+    label(cell, "tank", 58.0, 18.0 + UNIT / 2, "topmetal1")
 
     # vdd/2 divider of each bit, upper resistor above lower one, joined at their left heads
     for pair, bit in enumerate((3, 2, 1, 0)):

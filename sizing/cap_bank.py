@@ -18,12 +18,13 @@ print(f"tank capacitance {tank_c * 1e12:.3f} pF, fixed part at best code 9.5: {f
 # wiring, about 0.15 of the MIM), so the MIM is larger than the step.
 parasitic_ratio = 0.15
 unit = step * (1 + parasitic_ratio)
+side = math.sqrt(unit / MIM_PER_UM2)
+print(f"unit slice: cap_cmim {side:.1f}u square ({unit * 1e15:.0f} fF) over a 12 um switch")
 for bit in range(4):
     mim = unit * 2 ** bit
-    side = math.sqrt(mim / MIM_PER_UM2)
     width = 12 * 2 ** bit
     q = {corner: 1 / (OMEGA * ron / width * mim) for corner, ron in RON_UM.items()}
-    print(f"bit {bit}: cap_cmim {side:.1f}u square ({mim * 1e15:.0f} fF), switch w={width}u, "
+    print(f"bit {bit}: {2 ** bit} slices, {mim * 1e15:.0f} fF, switch w={width}u, "
           f"Q {q['tt']:.0f} at tt, {q['slow_cold']:.0f} at slow_cold")
 
 # Gate edges near 2 ns (10 to 90 %): 15 kohm into about 60 fF of gate plus padding MIM.

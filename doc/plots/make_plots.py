@@ -37,7 +37,7 @@ def code_sweep(runs, output):
     axis.axhline(250, color="grey", linestyle="--", linewidth=0.8)
     axis.set_xlabel("bank code")
     axis.set_ylabel("peak amplitude at the PA input (mV)")
-    axis.set_title("Fixed codes and the calibrated code (star), schematic")
+    axis.set_title("Fixed codes and the calibrated code (star), extracted core")
     axis.set_xticks(range(0, 16, 2))
     axis.grid(alpha=0.3)
     axis.legend(fontsize=8)

@@ -9,5 +9,8 @@ In the first layout the four drain buses ran at a 0.6 um pitch, and extraction p
 | per-bit schematic with estimated wire loads | 25.4 | 28.3 | 22.5 |
 | unit slices, schematic, no wire loads | 26.3 | 29.2 | 23.3 |
 | unit slices, extracted | 24.3 | 27.2 | 21.5 |
+| unit slices with 4.8 um MIMs, extracted | 27.0 | 30.1 | 23.9 |
 
-The extracted step is about 4% below the original schematic's. Part of the loss is the switch itself: the extracted drain area is 2.28 um2 a slice, against the 1.56 um2 written in the schematic. The step is the average of code 15 less code 0 over 15 codes, from an AC run of the bank alone with the tank at vdd.
+The extracted step with 4.6 um MIMs was about 4% below the original schematic's, which left one code detuning the tank by only about x = 0.17 at fast_hot. Part of the loss is the switch itself: the extracted drain area is 2.28 um2 a slice, against the 1.56 um2 written in the schematic. The unit MIM is now drawn 4.8 um square, which brings the extracted step 11% up.
+
+The step is the average of code 15 less code 0 over 15 codes, at 2.48 GHz with the tank at vdd. It was taken by a short AC deck of the bank alone, run once at each corner through signoff's extraction and not kept among the benches. The whole-circuit `sweep` and `core_sweep` show the step's effect on the tank.

@@ -23,3 +23,6 @@ Four changes were tried on sample 23, each over the whole ladder (1.5 to 7.5 mV)
 The latch is now 8 um by 0.5 um. The floating-gate kick itself stays, and a comparator whose
 gates keep more of their level through the evaluation would remove the latch from the offset; that
 is a larger change of the block than this fix.
+
+A later measurement of the comparator alone (`comparator-offset-measured.md`) does not bear out
+the explanation above: holding the gates higher in evaluation made the offset worse.
