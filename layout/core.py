@@ -298,32 +298,34 @@ def cap_bank(kit):
     return cell
 
 
+def control_corner(cell, kit, channel, rail_end, tap_end, vdd_y, vdd_end, enable, bias):
+    """Rails, substrate tie, the kit inverter of the enable and the NMOS that pulls the bias low when off."""
+    horizontal(cell, "metal1", 0.3, 0, rail_end, 0.6)
+    tap_strip(cell, kit, "ptap1", 2.0, tap_end, 0.05)
+    box(cell, "psd", 1.7, 0.12, 2.1, 0.48)
+    horizontal(cell, "metal1", vdd_y, 0, vdd_end, 1.0)
+
+    cell.add(gdstk.Reference(kit.stdcell("sg13g2_inv_1"), (0.3, 0.3)))
+    vertical(cell, "metal1", 0.5, 4.1, vdd_y - 0.3)
+    for net, (x, y) in zip(enable, [(0.72, 1.985), (1.27, 3.1)]):
+        square(cell, "via1", x, y, 0.19)
+        square(cell, "metal2", x, y, 0.29, 0.5)
+        channel.tap(net, x, y)
+
+    off = Mos(cell, kit, "nmos", 2.6, 1.2, 1, 0.13)
+    off.extend(off.sources, 0.3)
+    off.strap(off.drains, 1.7)
+    channel.tap(bias, off.drains[0], 1.7)
+    channel.tap(enable[1], off.gates[0], off.gate_bar(), "metal1")
+
+
 # tuned buffer
 
 def tuned_buffer(kit):
     cell = gdstk.Cell("tuned_buffer")
     channel = Channel(cell, {"en": 5.4, "enb": 6.0, "nm": 6.6, "pb": 7.2, "nb": 7.8})
 
-    # rails and substrate tie
-    horizontal(cell, "metal1", 0.3, 0, 36.2, 0.6)
-    tap_strip(cell, kit, "ptap1", 2.0, 36.0, 0.05)
-    box(cell, "psd", 1.7, 0.12, 2.1, 0.48)
-    horizontal(cell, "metal1", 12.3, 0, 19.7, 1.0)
-
-    # enable inverter
-    cell.add(gdstk.Reference(kit.stdcell("sg13g2_inv_1"), (0.3, 0.3)))
-    vertical(cell, "metal1", 0.5, 4.1, 12.0)
-    for net, (x, y) in {"en": (0.72, 1.985), "enb": (1.27, 3.1)}.items():
-        square(cell, "via1", x, y, 0.19)
-        square(cell, "metal2", x, y, 0.29, 0.5)
-        channel.tap(net, x, y)
-
-    # nb pull-down
-    off = Mos(cell, kit, "nmos", 2.6, 1.2, 1, 0.13)
-    off.extend(off.sources, 0.3)
-    off.strap(off.drains, 1.7)
-    channel.tap("nb", off.drains[0], 1.7)
-    channel.tap("enb", off.gates[0], off.gate_bar(), "metal1")
+    control_corner(cell, kit, channel, 36.2, 36.0, 12.3, 19.7, ("en", "enb"), "nb")
 
     # reference from nbias and its enable
     reference = Mos(cell, kit, "nmos", 4.0, 1.2, 2, 1)
@@ -432,26 +434,7 @@ def env_detector(kit):
     channel = Channel(cell, {"on": 7.4, "onb": 8.0, "nm": 8.6, "nx": 9.2, "rs": 9.8, "vb": 10.4,
                              "env": 11.0, "gate": 11.6, "pb": 12.2})
 
-    # rails and substrate tie
-    horizontal(cell, "metal1", 0.3, 0, 81.6, 0.6)
-    tap_strip(cell, kit, "ptap1", 2.0, 80.0, 0.05)
-    box(cell, "psd", 1.7, 0.12, 2.1, 0.48)
-    horizontal(cell, "metal1", 16.8, 0, 21.0, 1.0)
-
-    # power-down inverter
-    cell.add(gdstk.Reference(kit.stdcell("sg13g2_inv_1"), (0.3, 0.3)))
-    vertical(cell, "metal1", 0.5, 4.1, 16.5)
-    for net, (x, y) in {"on": (0.72, 1.985), "onb": (1.27, 3.1)}.items():
-        square(cell, "via1", x, y, 0.19)
-        square(cell, "metal2", x, y, 0.29, 0.5)
-        channel.tap(net, x, y)
-
-    # vb pull-down
-    off = Mos(cell, kit, "nmos", 2.6, 1.2, 1, 0.13)
-    off.extend(off.sources, 0.3)
-    off.strap(off.drains, 1.7)
-    channel.tap("vb", off.drains[0], 1.7)
-    channel.tap("onb", off.gates[0], off.gate_bar(), "metal1")
+    control_corner(cell, kit, channel, 81.6, 80.0, 16.8, 21.0, ("on", "onb"), "vb")
 
     # nbias mirror, interdigitated: bleed, reference, bleed
     bleed_a, reference, bleed_b = (Mos(cell, kit, "nmos", x, 1.2, 2, 1) for x in (4.0, 6.0, 8.0))
