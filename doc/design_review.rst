@@ -175,9 +175,9 @@ Findings
      - major
      - Not fixed in this circuit. On the schematic the two best codes were equal at every corner
        and crossing. On the extracted core the envelope's best code is one below the amplitude's
-       at fast_hot and at two of the three crossings. With the first layout at tt,
-       ``calibrate`` froze on that lower code, 1.33% below the best fixed code and inside the 3%
-       of ``cal_loss``. A detector that follows the swing or the fundamental is the fix. It
+       at fast_hot and at two of the three crossings. At the crossing ff, 70 C and 1.08 V,
+       ``calibrate`` froze on that lower code, 1.81% below the best fixed code and inside the 3%
+       of ``cal_loss`` (``runs/cal-crossing-fast_hot_low.txt``). A detector that follows the swing or the fundamental is the fix. It
        changes the block's architecture, so it waits for its own review, and the row stays on the
        pending list.
      - The project's row ``detector_target`` (``sweep.env_code_error``, envelope's best code
