@@ -36,24 +36,23 @@ All at trim 0, where the start-up gm is largest, with the tuned buffer extracted
 
 ## Results
 
-`signoff sim signoff/latos.toml startup` on the schematic, with the tuned buffer, its tank coil and the PA input as load. The amplitude is half the peak-to-peak swing at the core node `osc`.
+The `startup` bench, with the tuned buffer (extracted from its layout), its tank coil and the PA input as load. The amplitude is half the peak-to-peak swing at the core node `osc`, and the carrier is the straight-line fit to its mean crossings over the last 300 ns. The corners come from the clean-clone CI run of commit 9299630, with the 0.7 um pad resistors.
 
 | Corner | settle_error_pct | freq_ghz | motional_ma | amplitude_mv | osc_power_mw |
 |---|---|---|---|---|---|
-| tt | 0.0009 | 2.4718 | 0.26 | 357 | 0.648 |
-| slow_cold | 0.0055 | 2.4713 | 0.20 | 329 | 0.521 |
-| fast_hot | 0.0008 | 2.4724 | 0.28 | 350 | 0.777 |
+| tt | 0.0006 | 2.4718 | 0.26 | 348 | 0.649 |
+| slow_cold | 0.0055 | 2.4713 | 0.20 | 316 | 0.520 |
+| fast_hot | 0.0012 | 2.4724 | 0.28 | 344 | 0.777 |
 
-The same deck was run once outside CI at the crossings, with the kit's corner sections as signoff sets them and the supply and temperature changed. Every one settles and lands in the resonator's mode.
+The same bench was run once outside CI at the crossings (`make crossings`, recorded in `runs/crossings-startup.txt`). Every one settles and lands in the resonator's mode.
 
 | Crossing | settle_error_pct | freq_ghz | motional_ma | amplitude_mv | osc_power_mw |
 |---|---|---|---|---|---|
-| ss, 70 C, 1.08 V | 0.0062 | 2.4712 | 0.18 | 319 | 0.537 |
-| ff, 70 C, 1.08 V | 0.0008 | 2.4723 | 0.20 | 334 | 0.587 |
-| ss, 0 C, 1.08 V, res and cap bcs | 0.0006 | 2.4727 | 0.20 | 376 | 0.518 |
-| ff, 70 C, 1.32 V, res and cap wcs | 0.0053 | 2.4710 | 0.29 | 318 | 0.779 |
+| ff, 70 C, 1.08 V | 0.0008 | 2.4723 | 0.20 | 327 | 0.588 |
+| ss, 0 C, 1.08 V, res and cap bcs | 0.0005 | 2.4727 | 0.20 | 368 | 0.519 |
+| ff, 70 C, 1.32 V, res and cap wcs | 0.0045 | 2.4709 | 0.29 | 309 | 0.779 |
 
-The envelope at `osc` reaches 90% of its final value 352 ns after enable at tt, 428 ns at slow_cold and 480 ns at ss, 70 C and 1.08 V (a copy of the deck that saves the waveform, 1.3 us long). Fitted between 5% and 30% of the final swing, the growth time constant is 73, 84 and 94 ns there, about 10 ns slower than the small-signal poles because `osc` is still recovering its DC level. The swing at slow_cold is 329 mV, under the 0.35 V that the buffer was budgeted with, and 318 to 334 mV at the crossings.
+With the first cut's 0.6 um pad resistors, a copy of the deck that saved the waveform (1.3 us long) showed the envelope at `osc` reaching 90% of its final value 352 ns after enable at tt, 428 ns at slow_cold and 480 ns at ss, 70 C and 1.08 V. Fitted between 5% and 30% of the final swing, the growth time constant was 73, 84 and 94 ns there, about 10 ns slower than the small-signal poles because `osc` is still recovering its DC level. The swing at slow_cold is 316 mV, under the 0.35 V that the buffer was budgeted with, and 309 to 368 mV at the crossings.
 
 ## Simulation notes
 
