@@ -147,7 +147,7 @@ Findings
        14 and swung below vss on each negative peak of the tank.
      - major
      - Each bit has its own divider of two 51 kohm ``rppd``. The lowest off-drain voltage over all
-       codes is now 0.25 to 0.32 V on the schematic.
+       codes is now 0.29 to 0.36 V on the extracted core (clean-clone run of 9299630).
      - The project's row ``off_drain`` (``sweep.off_drain_min_v`` at least 0 V at every corner).
    * - 16
      - ``sweep`` timed 89 cycles at vdd/2, near the top of the swing at ``xo``, so one fixed code
@@ -155,7 +155,8 @@ Findings
      - major
      - The carrier is timed by ``latos.measure.tone_fit``: a straight-line fit to every rising
        crossing of the window's mean, over 73 ns a code. Its standard error is printed and is
-       under 0.06 ppm. ``freq_pull`` now reads 1.2 to 4.7 ppm on the schematic.
+       under 0.03 ppm. ``freq_pull`` now reads 2.1 to 2.8 ppm on the extracted core (clean-clone
+       run of 9299630).
      - ``freq_pull`` (stretch), and the tests of the tone search on a distorted carrier at 16
        points a cycle, whose mean is far from vdd/2.
    * - 17
