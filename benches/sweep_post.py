@@ -48,7 +48,7 @@ def main():
         envelope_40ns.append(early.mean())
 
     # detector and hold powered down, as after done
-    amplitude, frequency, error, supply, lowest_drain = [], [], [], [], []
+    amplitude, frequency, error, supply, lowest_drain, shape = [], [], [], [], [], []
     for code in range(CODES):
         start = checked_start(wave, time, SECOND + code * DWELL_OFF, DWELL_OFF, code, half)
         stop = start + DWELL_OFF - 2e-9
@@ -56,6 +56,7 @@ def main():
         tone, spread = measure.tone_fit(time, wave["v(xo)"], start + 25e-9, stop)
         frequency.append(tone)
         error.append(spread / tone)
+        shape.append(measure.harmonic_shape(time, wave["v(tank)"], start + 40e-9, stop, tone, 3))
         _, current = measure.window(time, wave["i(vbuf)"], start + 40e-9, stop)
         supply.append(-current.mean())
         drains = [measure.window(time, wave[f"v(xbank.d{bit})"], start + 20e-9, stop)[1].min()
@@ -79,6 +80,11 @@ def main():
         print(f"env_c{code}_mv = {envelope[code] * 1e3:.2f}")
     for code in range(CODES):
         print(f"freq_c{code}_ghz = {frequency[code] / 1e9:.7f}")
+    # the tank's shape at the best code, which decide replays
+    ratios, phases = shape[best_code]
+    for order, (ratio, phase) in enumerate(zip(ratios, phases), start=2):
+        print(f"h{order}_pct = {ratio * 100:.3f}")
+        print(f"h{order}_deg = {phase:.1f}")
     print(f"best_mv = {best * 1e3:.2f}")
     print(f"best_code = {best_code}")
     print(f"on_best_code = {on_code}")

@@ -101,8 +101,8 @@ def average(time, signal, start, stop):
     return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times)) / (times[-1] - times[0]))
 
 
-def harmonics(time, signal, start, stop, frequency, count):
-    """Amplitudes of the first count harmonics of a known frequency, by least squares."""
+def _harmonic_fit(time, signal, start, stop, frequency, count):
+    """Complex amplitude c of each harmonic k, so that the signal is the sum of Re(c exp(j k w t))."""
     times, values = window(time, signal, start, stop)
     if (times[-1] - times[0]) * frequency < 1:
         raise MeasureError("window shorter than one period")
@@ -113,7 +113,29 @@ def harmonics(time, signal, start, stop, frequency, count):
     if len(columns) > times.size:
         raise MeasureError("too few samples for the harmonics asked")
     fit, *_ = np.linalg.lstsq(np.column_stack(columns), values, rcond=None)
-    return np.hypot(fit[1::2], fit[2::2])
+    return fit[1::2] - 1j * fit[2::2]
+
+
+def harmonics(time, signal, start, stop, frequency, count):
+    """Amplitudes of the first count harmonics of a known frequency, by least squares."""
+    return np.abs(_harmonic_fit(time, signal, start, stop, frequency, count))
+
+
+def harmonic_shape(time, signal, start, stop, frequency, count):
+    """Harmonics 2 to count against the fundamental: amplitude ratios, and cosine phases in degrees.
+
+    The phase of harmonic k is taken against k times the fundamental's, so the shape does not
+    depend on where the window starts.
+    """
+    if count < 2:
+        raise MeasureError("a shape needs at least the second harmonic")
+    fit = _harmonic_fit(time, signal, start, stop, frequency, count)
+    if abs(fit[0]) == 0:
+        raise MeasureError("no fundamental in the window")
+    orders = np.arange(2, count + 1)
+    ratios = np.abs(fit[1:]) / abs(fit[0])
+    phases = np.degrees(np.angle(fit[1:]) - orders * np.angle(fit[0])) % 360
+    return ratios, phases
 
 
 def resolution(steps, right, spread=0.05):

@@ -163,6 +163,35 @@ def test_harmonics_of_a_known_waveform():
     assert third == pytest.approx(0.0, abs=1e-5)
 
 
+@pytest.mark.parametrize("origin", [0.0, 0.13e-9, 0.37e-9])
+def test_harmonic_shape_of_a_known_waveform_wherever_the_window_starts(origin):
+    carrier = 2.4718e9
+    time = np.arange(0, 40e-9, 10e-12)
+    angle = 2 * np.pi * carrier * (time + origin) + 0.3
+    signal = 1.2 + 0.40 * np.cos(angle) + 0.02 * np.cos(2 * angle + np.radians(96)) \
+        + 0.003 * np.cos(3 * angle + np.radians(298))
+    ratios, phases = measure.harmonic_shape(time, signal, 5e-9, 35e-9, carrier, 3)
+    assert ratios == pytest.approx([0.05, 0.0075], rel=1e-3)
+    assert phases == pytest.approx([96.0, 298.0], abs=0.1)
+
+
+def test_harmonic_shape_of_a_sine_fundamental():
+    # a sine is a cosine 90 degrees late, so the second harmonic's cosine phase moves by 180
+    carrier = 2.4718e9
+    time = np.arange(0, 40e-9, 10e-12)
+    angle = 2 * np.pi * carrier * time
+    signal = 0.4 * np.sin(angle) + 0.02 * np.cos(2 * angle)
+    ratios, phases = measure.harmonic_shape(time, signal, 5e-9, 35e-9, carrier, 2)
+    assert ratios[0] == pytest.approx(0.05, rel=1e-3)
+    assert phases[0] == pytest.approx(180.0, abs=0.1)
+
+
+def test_harmonic_shape_needs_a_second_harmonic():
+    time, signal = sine()
+    with pytest.raises(measure.MeasureError):
+        measure.harmonic_shape(time, signal, 5e-9, 35e-9, CARRIER, 1)
+
+
 def test_harmonics_need_a_whole_period():
     time, signal = sine()
     with pytest.raises(measure.MeasureError):
