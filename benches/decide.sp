@@ -21,10 +21,11 @@ Vamp amp 0 PWL(0 0 20n {a0}
 
 * The tank waveform of the buffer at its best code: in the extracted sweep at tt, code 7
 * carries 4.85% second harmonic at 96 degrees and 0.72% third at 298 degrees, as cosine phases
-* against the fundamental. sweep prints the same shape (h2_pct, h2_deg, h3_pct, h3_deg), and in
-* the clean-clone run of 9299630 it read 4.88% at 95.5 and 0.73% at 298.3 degrees at tt, 5.15% at
-* 99.5 at slow_cold and 4.39% at 107.1 at fast_hot. Its shape is held over the ladder. The 40 ohm source is the tank's
-* impedance near the second harmonic, where the tank capacitance shorts it.
+* against the fundamental. sweep prints the same shape (h2_pct, h2_deg, h3_pct, h3_deg). From the
+* raw files of the clean-clone run of 9299630 it gives 4.88% at 95.5 and 0.73% at 298.3 degrees
+* at tt, 5.15% at 99.5 at slow_cold and 4.39% at 107.1 at fast_hot. The shape is held over the
+* ladder. The 40 ohm source is the tank's impedance near the second harmonic, where the tank
+* capacitance shorts it.
 .param fc=2.4718g h2=0.0485 p2=96 h3=0.0072 p3=298
 Btank tanksrc 0 V = v(vdd) + v(amp)*(cos(2*pi*fc*time)
 + + h2*cos(4*pi*fc*time + p2*pi/180) + h3*cos(6*pi*fc*time + p3*pi/180))
