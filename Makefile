@@ -9,7 +9,7 @@ BUILD := build
 RTL_OUT := $(BUILD)/rtl
 
 .PHONY: all gmid sizing rtl rtl-bench layout layout-plot calibrate startup sweep decide core-sweep test pytest signoff \
-        ringdown osc-loop cal-60ff cal-peak84 crossings cal-crossing figures clean
+        flow tank-model offset-corners ringdown osc-loop cal-60ff cal-peak84 crossings cal-crossing figures clean
 
 all: gmid rtl layout
 
@@ -32,12 +32,21 @@ $(RTL_OUT)/latos_cal: rtl/latos_cal.sv
 	mkdir -p $(RTL_OUT)
 	iverilog -g2012 -o $@ $<
 
-$(RTL_OUT)/tb_latos_cal: rtl/latos_cal.sv rtl/tb_latos_cal.sv
+$(RTL_OUT)/tb_latos_cal: rtl/latos_cal.sv rtl/tb_latos_cal.sv rtl/tank_model.svh
 	mkdir -p $(RTL_OUT)
-	iverilog -g2012 -o $@ $^
+	iverilog -g2012 -I rtl -o $@ rtl/latos_cal.sv rtl/tb_latos_cal.sv
 
 rtl-bench: $(RTL_OUT)/tb_latos_cal
 	vvp -n $(RTL_OUT)/tb_latos_cal
+
+# The testbench's tank, offset and noise at each corner, from a run of cal_yield at all three
+# (make tank-model MODEL_RUN=build/signoff/...). The generated file is committed.
+tank-model:
+	$(PYTHON) rtl/gen_tank_model.py --run $(MODEL_RUN) --out rtl/tank_model.svh
+
+# latos_cal through the stock OpenROAD flow, with its violation and slack figures
+flow:
+	$(PYTHON) flow/latos_flow.py
 
 # drawn core: tuned_buffer, cap_bank and env_detector
 layout:
@@ -83,6 +92,16 @@ cal-crossing: all
 	  --out build/signoff/cal-crossing | tee runs/cal-crossing-$(CROSSING).txt
 	$(MAKE) -s figures RUN=build/signoff/cal-crossing >> runs/cal-crossing-$(CROSSING).txt
 
+# the decision's offset, residual and bias over 30 mismatch samples at each corner
+OFFSET_CORNERS ?= tt slow_cold fast_hot
+offset-corners: layout
+	mkdir -p runs
+	for corner in $(OFFSET_CORNERS); do \
+	  $(SIGNOFF) sim benches/offset.toml offset --corner $$corner -j 3 --out build/signoff/offset-$$corner \
+	    | tee runs/offset-$$corner.txt; \
+	  $(MAKE) -s figures RUN=build/signoff/offset-$$corner >> runs/offset-$$corner.txt; \
+	done
+
 # every figure of a signoff sim run, since its summary lines are cut short
 figures:
 	@for log in $(RUN)/spec/*/*/post.log $(RUN)/spec/*/*/command.log; do \
@@ -107,10 +126,17 @@ cal-peak84: all
 pytest:
 	$(PYTHON) -m pytest -q
 
+# The configurations run side by side, since the drawn core's few runs fit in the cores that
+# the whole circuit leaves idle at its tail. Each one's output is shown whole once it ends.
 signoff: all
-	@status=0; for config in signoff/*.toml; do \
+	@status=0; runs=""; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  $(SIGNOFF) run $$config || status=1; \
+	  name=$$(basename $$config .toml); \
+	  $(SIGNOFF) run $$config > $(BUILD)/signoff-$$name.log 2>&1 & runs="$$runs $$!:$$name"; \
+	done; \
+	for run in $$runs; do \
+	  wait $${run%%:*} || status=1; \
+	  echo "== signoff run signoff/$${run#*:}.toml"; cat $(BUILD)/signoff-$${run#*:}.log; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 

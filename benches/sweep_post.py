@@ -12,7 +12,7 @@ from latos import measure, rawfile  # noqa: E402
 # timing of benches/sweep.sp
 DETECTOR_ON = 1200e-9
 DWELL_ON = 50e-9
-DWELL_OFF = 100e-9
+DWELL_OFF = 75e-9
 SECOND = DETECTOR_ON + 16 * DWELL_ON + DWELL_OFF
 CODES = 16
 

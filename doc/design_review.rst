@@ -154,7 +154,8 @@ Findings
        scattered by 5 ppm and ``freq_pull`` read 14.7 ppm at fast_hot.
      - major
      - The carrier is timed by ``latos.measure.tone_fit``: a straight-line fit to every rising
-       crossing of the window's mean, over 73 ns a code. Its standard error is printed and is
+       crossing of the window's mean, over 73 ns a code (48 ns since the detector-off pass was
+       cut to 75 ns a code to save CI time). Its standard error is printed and is
        under 0.03 ppm. ``freq_pull`` now reads 2.1 to 2.8 ppm on the extracted core (clean-clone
        run of 9299630).
      - ``freq_pull`` (stretch), and the tests of the tone search on a distorted carrier at 16

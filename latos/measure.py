@@ -116,6 +116,11 @@ def _harmonic_fit(time, signal, start, stop, frequency, count):
     return fit[1::2] - 1j * fit[2::2]
 
 
+def harmonic_phasors(time, signal, start, stop, frequency, count):
+    """Complex amplitudes of the first count harmonics, the signal being the sum of Re(c exp(j k w t))."""
+    return _harmonic_fit(time, signal, start, stop, frequency, count)
+
+
 def harmonics(time, signal, start, stop, frequency, count):
     """Amplitudes of the first count harmonics of a known frequency, by least squares."""
     return np.abs(_harmonic_fit(time, signal, start, stop, frequency, count))
@@ -166,3 +171,36 @@ def resolution(steps, right, spread=0.05):
     if smallest is None:
         raise MeasureError(f"the largest step ({sizes.max():.4g}) is decided wrong")
     return smallest
+
+
+def threshold(levels, high):
+    """Level at which a binary decision turns from low to high, from decisions taken at known levels.
+
+    The levels are sorted, and the cut that leaves the fewest decisions on the wrong side (a high
+    below it or a low above it) wins; the threshold is the midpoint of the two levels either side
+    of the cut, averaged over equally good cuts. Returns the threshold and the number of decisions
+    on the wrong side of it. Fails when every decision is the same, since the threshold then lies
+    beyond the levels given.
+    """
+    levels = np.asarray(levels, dtype=float)
+    high = np.asarray(high)
+    if levels.size == 0 or levels.shape != high.shape:
+        raise MeasureError("levels and decisions are empty or differ in length")
+    if not np.all(np.isfinite(levels)) or not np.all(np.isin(high, [0, 1])):
+        raise MeasureError("a level that is not a number or a decision that is not true or false")
+    high = high.astype(bool)
+    if high.all() or not high.any():
+        raise MeasureError(f"every decision is {'high' if high.all() else 'low'} from {levels.min():.4g} "
+                           f"to {levels.max():.4g}")
+    order = np.argsort(levels, kind="stable")
+    ordered, decided = levels[order], high[order]
+    # cut c puts ordered[:c] below the threshold; wrong = highs below plus lows above
+    highs_below = np.concatenate([[0], np.cumsum(decided)])
+    lows_above = np.concatenate([np.cumsum((~decided)[::-1])[::-1], [0]])
+    wrong = highs_below + lows_above
+    cuts = [cut for cut in range(1, levels.size) if wrong[cut] == wrong[1:-1].min()
+            and ordered[cut] > ordered[cut - 1]]
+    if not cuts:
+        raise MeasureError("the decisions change only between equal levels")
+    centre = float(np.mean([0.5 * (ordered[cut - 1] + ordered[cut]) for cut in cuts]))
+    return centre, int(wrong[cuts[0]])

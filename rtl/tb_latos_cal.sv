@@ -1,6 +1,6 @@
 `timescale 1ns / 1ps
 
-// Self-checking testbench of latos_cal around a behavioural tank, detector, holds and comparator.
+// Self-checking testbench of latos_cal around the model's tank, detector, holds and comparator at each corner.
 module tb_latos_cal;
 
   localparam int RUNS = 1000;
@@ -27,12 +27,20 @@ module tb_latos_cal;
 
   always #(PERIOD / 2) clk = !clk;
 
-  // tank model: one code detunes by x, envelope gain 0.75, peak near 280 mV
-  real peak_code, detune, peak_mv, offset_mv, noise_mv;
+  // tank: one code detunes by x; the envelope peaks envelope_lean codes off the amplitude
+  real peak_code, detune, peak_mv, envelope_gain, envelope_lean;
+  real offset_mv, residual_mv, bias_mv, hold_noise_mv, noise_mv;
+
+  // the model's decision errors at one corner, which model_corner sets
+  real offset_sigma_mv, residual_mean_mv, residual_sigma_mv, bias_mean_mv, bias_sigma_mv, compare_noise_mv;
+
+  `include "tank_model.svh"
   real hold_a, hold_b;
+  bit present_on_a = 1'b1;
   int failures = 0;
   int calibrations = 0;
   int unknown_outputs = 0;
+  int amplitude_misses = 0;
   int seed = 20261;
 
   function automatic real amplitude(input int c);
@@ -42,8 +50,38 @@ module tb_latos_cal;
   endfunction
 
   function automatic real envelope(input int c);
-    return 0.75 * amplitude(c);
+    real u;
+    u = detune * (real'(c) - peak_code - envelope_lean);
+    return envelope_gain * peak_mv / $sqrt(1.0 + u * u);
   endfunction
+
+  function automatic real normal();
+    return $dist_normal(seed, 0, 1000) / 1000.0;
+  endfunction
+
+  // the model's tank at one corner, its peak moved to a random code
+  task automatic model_tank(input int corner);
+    model_corner(corner);
+    peak_code = 0.5 + 14.0 * ($urandom(seed) % 10000) / 10000.0;
+    offset_mv = offset_sigma_mv * normal();
+    residual_mv = residual_mean_mv + residual_sigma_mv * normal();
+    bias_mv = bias_mean_mv + bias_sigma_mv * normal();
+    noise_mv = compare_noise_mv;
+  endtask
+
+  // a plain tank for the mode cases
+  task automatic plain_tank();
+    peak_code = 0.5 + 14.0 * ($urandom % 10000) / 10000.0;
+    detune = 0.18 + 0.08 * ($urandom % 1000) / 1000.0;
+    peak_mv = 250.0 + ($urandom % 100);
+    envelope_gain = 0.75;
+    envelope_lean = 0.0;
+    offset_mv = -2.7 + 5.4 * ($urandom % 1000) / 1000.0;
+    residual_mv = 0.0;
+    bias_mv = 0.0;
+    hold_noise_mv = 0.0;
+    noise_mv = 0.2;
+  endtask
 
   // Print only the first failures, so that a broken build stays readable; all are counted.
   task automatic fail(input string message);
@@ -54,17 +92,22 @@ module tb_latos_cal;
 
   // holds follow the envelope of the code in use while tracking
   always @(posedge clk) begin
-    if (track_a) hold_a <= envelope(code);
-    if (track_b) hold_b <= envelope(code);
+    if (track_a) hold_a <= envelope(code) - residual_mv + hold_noise_mv * normal();
+    if (track_b) hold_b <= envelope(code) + hold_noise_mv * normal();
   end
 
-  // comparator: decides at the strobe's rising edge
+  // the hold that stopped tracking last holds the present sample
+  always @(negedge track_a) present_on_a = 1'b1;
+  always @(negedge track_b) present_on_a = 1'b0;
+
+  // comparator: decides at the strobe's rising edge; the present sample must beat the bias
   always @(posedge strobe) begin
     real positive, negative;
     positive = straight ? hold_a : (swapped ? hold_b : 0.0);
     negative = straight ? hold_b : (swapped ? hold_a : 0.0);
     if (!straight && !swapped) fail($sformatf("strobe with the crossbar open at %0t", $time));
-    dec <= (positive - negative + offset_mv + noise_mv * $dist_normal(seed, 0, 1000) / 1000.0) > 0.0;
+    dec <= (positive - negative + offset_mv - ((straight == present_on_a) ? bias_mv : -bias_mv)
+            + noise_mv * normal()) > 0.0;
   end
 
   // Manual mode watch, 1 ns after every clock edge: code_in reaches the bank at once, and from
@@ -89,6 +132,12 @@ module tb_latos_cal;
     return best;
   endfunction
 
+  function automatic int best_envelope_code();
+    int best = 0;
+    for (int c = 1; c < 16; c++) if (envelope(c) > envelope(best)) best = c;
+    return best;
+  endfunction
+
   task automatic check_known(input string where);
     if ((^{code, done, cal_on, track_a, track_b, straight, swapped, strobe}) === 1'bx) begin
       $display("FAIL: unknown output %s at %0t: %b", where, $time, {code, done, cal_on, track_a, track_b, straight, swapped, strobe});
@@ -108,8 +157,11 @@ module tb_latos_cal;
     end
     check_known($sformatf("after %s", name));
     calibrations++;
-    best = best_fixed_code();
-    loss = 1.0 - amplitude(code) / amplitude(best);
+    // The logic climbs the envelope, so it is judged on the envelope. Where the detector's lean
+    // puts the envelope's best code beside the amplitude's, the amplitude's loss is counted apart.
+    best = best_envelope_code();
+    loss = 1.0 - envelope(code) / envelope(best);
+    if (done && 1.0 - amplitude(code) / amplitude(best_fixed_code()) > LOSS_LIMIT) amplitude_misses++;
     if (!done) begin
       fail($sformatf("%s: no done after %0d clocks", name, clocks));
     end else if (clocks < WAIT_CLOCKS) begin
@@ -194,11 +246,7 @@ module tb_latos_cal;
     check_known("after reset");
 
     for (int run = 0; run < RUNS; run++) begin
-      peak_code = 0.5 + 14.0 * ($urandom(seed) % 10000) / 10000.0;
-      detune = 0.18 + 0.08 * ($urandom % 1000) / 1000.0;
-      peak_mv = 250.0 + ($urandom % 100);
-      offset_mv = -2.7 + 5.4 * ($urandom % 1000) / 1000.0;
-      noise_mv = 0.2;
+      model_tank(run % MODEL_CORNERS);
 
       @(negedge clk);
       en = 1'b1;
@@ -217,18 +265,13 @@ module tb_latos_cal;
     // clock and rst_n low for one clock. Tank 0 is the review's case, peak at code 12 with
     // x = 0.22, where a climb upset by man froze at codes 8 to 10.
     for (int tank = 0; tank < MODE_TANKS; tank++) begin
+      plain_tank();
       if (tank == 0) begin
         peak_code = 12.0;
         detune = 0.22;
         peak_mv = 270.0;
         offset_mv = 1.0;
-      end else begin
-        peak_code = 0.5 + 14.0 * ($urandom % 10000) / 10000.0;
-        detune = 0.18 + 0.08 * ($urandom % 1000) / 1000.0;
-        peak_mv = 250.0 + ($urandom % 100);
-        offset_mv = -2.7 + 5.4 * ($urandom % 1000) / 1000.0;
       end
-      noise_mv = 0.2;
 
       // an undisturbed calibration gives the clock of done
       @(negedge clk);
@@ -246,6 +289,7 @@ module tb_latos_cal;
     $display("failures = %0d", failures);
     $display("calibrations = %0d", calibrations);
     $display("unknown_outputs = %0d", unknown_outputs);
+    $display("amplitude_misses = %0d", amplitude_misses);
     $finish;
   end
 

@@ -163,6 +163,16 @@ def test_harmonics_of_a_known_waveform():
     assert third == pytest.approx(0.0, abs=1e-5)
 
 
+def test_harmonic_phasors_give_amplitude_and_phase():
+    carrier = 2.4718e9
+    time = np.arange(0, 20e-9, 5e-12)
+    # 0.3 cos(wt - 0.5) + 0.02 cos(2wt + 1.2): phasors 0.3 exp(-0.5j) and 0.02 exp(1.2j)
+    signal = 0.7 + 0.3 * np.cos(2 * np.pi * carrier * time - 0.5) + 0.02 * np.cos(4 * np.pi * carrier * time + 1.2)
+    first, second = measure.harmonic_phasors(time, signal, 2e-9, 18e-9, carrier, 2)
+    assert first == pytest.approx(0.3 * np.exp(-0.5j), abs=1e-6)
+    assert second == pytest.approx(0.02 * np.exp(1.2j), abs=1e-6)
+
+
 @pytest.mark.parametrize("origin", [0.0, 0.13e-9, 0.37e-9])
 def test_harmonic_shape_of_a_known_waveform_wherever_the_window_starts(origin):
     carrier = 2.4718e9

@@ -1,0 +1,231 @@
+"""Block simulations that give the model its parameters at the corner signoff runs."""
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from latos import measure, model, rawfile  # noqa: E402
+
+CARRIER = 2.4718e9
+HARMONICS = 3
+COIL_HENRY = 5e-9
+
+# The oscillator's swing at osc from the startup bench, as core_sweep drives the drawn core:
+# about 318, 357 and 350 mV at 1.08, 1.2 and 1.32 V.
+SWING_BY_SUPPLY = [(1.14, 0.318), (1.26, 0.357), (10.0, 0.350)]
+OSC_SOURCE_OHM = 100
+
+# drives around the oscillator's swing, for the buffer's current against drive
+DRIVE_SCALES = (0.85, 1.0, 1.15)
+DRIVE_SETTLE = 16e-9
+DRIVE_FIT = 4e-9
+
+class BlockError(RuntimeError):
+    pass
+
+
+def signoff_files():
+    """The kit header, cell netlist and run folder that signoff gives a command bench."""
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
+    if missing := [name for name in names if not os.environ.get(name)]:
+        raise BlockError(f"{', '.join(missing)} not set; run this as a signoff command bench")
+    return [Path(os.environ[name]) for name in names]
+
+
+def supply():
+    return float(os.environ.get("SIGNOFF_VDD", "1.2"))
+
+
+def oscillator_swing(vdd):
+    return next(swing for limit, swing in SWING_BY_SUPPLY if vdd < limit)
+
+
+def standard_cells(lines, netlist):
+    """The kit's subcircuits of the standard cells a deck uses and the cell netlist lacks."""
+    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    defined = set(re.findall(r"(?mi)^\.subckt\s+(\S+)", netlist.read_text()))
+    used = {word for line in lines if line[:1].lower() == "x" for word in line.split() if word.startswith("sg13g2_")}
+    cells = []
+    for name in sorted(used - defined):
+        found = re.search(rf"(?ms)^\.subckt {name} .*?^\.ends", library.read_text())
+        if not found:
+            raise BlockError(f"standard cell {name} is not in {library}")
+        cells.append(found.group(0))
+    return cells
+
+
+def netlist_with_cells(netlist, decks):
+    """A copy of the cell netlist in the run folder, with the standard cells that decks use and it lacks."""
+    _, _, work = signoff_files()
+    lines = [line for deck in decks for line in Path(deck).read_text().splitlines()]
+    copy = work / "cells_and_standard.spice"
+    copy.write_text(netlist.read_text() + "\n" + "\n".join(standard_cells(lines, netlist)) + "\n")
+    return copy
+
+
+def run_ngspice(name, lines, outputs):
+    """Write a deck into the run folder, run it on one thread and insist on every output."""
+    header, netlist, work = signoff_files()
+    deck = [f"* {name}", f".include {header}", f".include {netlist}", f".include {ROOT}/models/offchip.spice"]
+    deck += standard_cells(lines, netlist)
+    (work / f"{name}.sp").write_text("\n".join(deck + lines + [".end"]) + "\n")
+    for output in outputs:
+        (work / output).unlink(missing_ok=True)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=work, capture_output=True, text=True)
+    (work / f"{name}.log").write_text(result.stdout + result.stderr)
+    missing = [output for output in outputs if not (work / output).exists()]
+    if result.returncode != 0 or missing or re.search(r"(?mi)^\s*error", result.stdout + result.stderr):
+        raise BlockError(f"{name}: ngspice failed, missing {missing}\n{(result.stdout + result.stderr)[-3000:]}")
+    return [work / output for output in outputs]
+
+
+def bias_lines():
+    return ["Vdd vdd 0 {vdd}", "Iref vdd ibias 10u", "Xbias ibias 0 bias_ref"]
+
+
+def code_lines(code):
+    """Bank bits through the logic's buffers, as the calibrator drives them."""
+    lines = []
+    for bit in range(4):
+        level = "{vdd}" if (code >> bit) & 1 else "0"
+        lines += [f"Vb{bit} s{bit} 0 dc {level}", f"Xd{bit} b{bit} s{bit} vdd 0 sg13g2_buf_1"]
+    return lines
+
+
+def detector_lines(detector_on):
+    """The envelope detector on the tank, powered as in the climb or down as after it."""
+    level = "{vdd}" if detector_on else "0"
+    return [f"Von on 0 dc {level}", "Xdet tank env on ibias vdd 0 env_detector", "XCWenv env 0 cparasitic c=15f"]
+
+
+def static_code_lines():
+    """Bank bits for an operating-point loop that alters the sources code by code."""
+    return [f"Vb{bit} b{bit} 0 dc 0" for bit in range(4)]
+
+
+def tank_admittances(detector_on):
+    """Small-signal admittance at the tank node, codes 0 to 15, at the carrier and its harmonics.
+
+    The buffer is enabled at its operating point, the bank holds the code, the detector is on
+    or off, and the off-chip coil and PA input are in place. Returns an array [code, harmonic]
+    of complex siemens. The operating point stands for the swing: a forced 0.4 V swing moved the
+    peak by a tenth of a code at tt.
+    """
+    state = "on" if detector_on else "off"
+    lines = bias_lines() + static_code_lines() + [
+        "Ven en 0 {vdd}",
+        "Vosc osc_src 0 dc 0.4", f"Rosc osc_src osc {OSC_SOURCE_OHM}",
+        "Xbuf osc tank en ibias vdd 0 tuned_buffer",
+        "Xbank tank b3 b2 b1 b0 vdd 0 cap_bank",
+        *detector_lines(detector_on),
+        "Xcoil tank vdd tank_coil", "Xpa tank vdd pa_input",
+        "Iprobe 0 tank dc 0 ac 1",
+        ".control", "set wr_singlescale",
+    ]
+    for code in range(model.CODES):
+        for bit in range(4):
+            lines.append(f"alter vb{bit} dc = {supply() if (code >> bit) & 1 else 0}")
+        lines += [f"ac lin {HARMONICS} {CARRIER} {HARMONICS * CARRIER}", f"wrdata tank_{state}_code{code}.txt v(tank)"]
+    lines += [".endc"]
+    files = run_ngspice(f"tank_ac_{state}", lines, [f"tank_{state}_code{code}.txt" for code in range(model.CODES)])
+
+    admittance = np.zeros((model.CODES, HARMONICS), complex)
+    for code, path in enumerate(files):
+        data = np.loadtxt(path, ndmin=2)
+        if data.shape != (HARMONICS, 3):
+            raise BlockError(f"{path.name}: {data.shape} values, expected {HARMONICS} frequencies")
+        admittance[code] = 1.0 / (data[:, 1] + 1j * data[:, 2])
+    return admittance
+
+
+def buffer_currents(swing):
+    """Harmonic currents of the buffer into a tank held at its DC level, at drives around a swing.
+
+    The drive steps through DRIVE_SCALES times the swing, each held long enough for the gate's
+    bias RC to settle under the class AB rectification. Returns (drives, currents[drive, harmonic]).
+    """
+    drives = [scale * swing for scale in DRIVE_SCALES]
+    points = ["0 0"]
+    for index, drive in enumerate(drives):
+        start = index * DRIVE_SETTLE
+        points += [f"{start + 0.2e-9:.4g} {drive:.4g}", f"{start + DRIVE_SETTLE:.4g} {drive:.4g}"]
+    stop = len(drives) * DRIVE_SETTLE
+    lines = bias_lines() + [
+        "Ven en 0 {vdd}",
+        f"Vamp amp 0 pwl({' '.join(points)})",
+        f"Bosc osc_src 0 V = 0.4 + v(amp) * sin(2 * pi * {CARRIER} * time)",
+        f"Rosc osc_src osc {OSC_SOURCE_OHM}",
+        "Xbuf osc tank en ibias vdd 0 tuned_buffer",
+        "Vclamp tank vdd 0",
+        f".tran 2p {stop:.4g} 0 2p",
+        ".control", "save i(vclamp) v(osc)", "run", "set filetype=binary", "write buffer.raw", ".endc",
+    ]
+    (path,) = run_ngspice("buffer_tran", lines, ["buffer.raw"])
+    wave = rawfile.read(path)
+    time, current = wave["time"], wave["i(vclamp)"]
+
+    # current out of the clamp is the current the buffer sinks from the tank
+    currents = []
+    for index in range(len(drives)):
+        stop = (index + 1) * DRIVE_SETTLE
+        currents.append(-measure.harmonic_phasors(time, current, stop - DRIVE_FIT, stop, CARRIER, HARMONICS))
+    return np.asarray(drives), np.asarray(currents)
+
+
+def detector_gain(phasors, step=0.03):
+    """Envelope change over positive-peak change for the tank waveform of the given phasors.
+
+    The detector sees the waveform from a 40 ohm source (the tank's impedance near its second
+    harmonic), settles on it, then on the same shape 3% larger.
+    """
+    terms = " + ".join(f"{abs(value):.6g} * cos({order} * 2 * pi * {CARRIER} * time + {np.angle(value):.6g})"
+                       for order, value in enumerate(phasors, start=1))
+    settle, after = 240e-9, 100e-9
+    lines = bias_lines() + [
+        "Von on 0 {vdd}",
+        f"Vscale scale 0 pwl(0 0 20n 1 {settle:.4g} 1 {settle + 1e-9:.4g} {1 + step})",
+        f"Btank tanksrc 0 V = v(vdd) + v(scale) * ({terms})",
+        "Rtank tanksrc tank 40",
+        "Xdet tank env on ibias vdd 0 env_detector",
+        "XCWenv env 0 cparasitic c=15f",
+        f".tran 10p {settle + after:.4g} 0 10p",
+        ".control", "save v(env) v(tank)", "run", "set filetype=binary", "write detector.raw", ".endc",
+    ]
+    (path,) = run_ngspice("detector_tran", lines, ["detector.raw"])
+    wave = rawfile.read(path)
+    period = 1.0 / CARRIER
+    before = measure.average(wave["time"], wave["v(env)"], settle - 20 * period, settle)
+    later = measure.average(wave["time"], wave["v(env)"], settle + after - 20 * period, settle + after)
+    return (later - before) / (step * model.positive_peak(phasors))
+
+
+def tank_phasors(admittance, drives, currents, swing):
+    """Model tank voltage per code: the buffer's current at the oscillator's swing into each code's tank."""
+    current = model.buffer_current(swing, drives, currents)
+    return np.asarray([model.tank_voltage(current, 1.0 / admittance[code]) for code in range(model.CODES)])
+
+
+def model_tank(detector_on=False, buffer=None, admittance=None):
+    """Everything the tank model needs at this corner: per-code phasors, amplitudes and detunings.
+
+    The buffer's currents and the tank's admittances are simulated here unless they are given.
+    """
+    swing = oscillator_swing(supply())
+    drives, currents = buffer if buffer is not None else buffer_currents(swing)
+    if admittance is None:
+        admittance = tank_admittances(detector_on)
+    phasors = tank_phasors(admittance, drives, currents, swing)
+    return {
+        "swing": swing,
+        "admittance": admittance,
+        "drives": drives,
+        "currents": currents,
+        "phasors": phasors,
+        "amplitudes": np.asarray([model.amplitude(value) for value in phasors]),
+        "detuning": model.detuning(admittance[:, 0]),
+    }

@@ -1,0 +1,214 @@
+"""LATOS behavioural model: tank, detector, decision, hill-climb and phase noise."""
+import math
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+CODES = 16
+MID_CODE = 8
+PHASE_POINTS = 720
+
+
+# tank
+
+def detuning(admittance):
+    """x = B / G of a parallel tank's admittance, which is 2 Q df / f near resonance."""
+    admittance = np.asarray(admittance, dtype=complex)
+    return admittance.imag / admittance.real
+
+
+def tank_admittance(frequency, conductance, capacitance, inductance):
+    """Y = G + j (w C - 1 / (w L)) of a parallel R, L, C tank."""
+    omega = 2 * np.pi * np.asarray(frequency, dtype=float)
+    return conductance + 1j * (omega * capacitance - 1.0 / (omega * inductance))
+
+
+def detuning_from_frequency(frequency, resonance, quality):
+    """x = 2 Q df / f, the small-detuning form of B / G."""
+    return 2.0 * quality * (frequency - resonance) / resonance
+
+
+def tank_capacitance(admittance, frequency, inductance):
+    """The capacitance that a parallel tank with this coil shows at this admittance."""
+    omega = 2 * np.pi * frequency
+    return (np.asarray(admittance, dtype=complex).imag + 1.0 / (omega * inductance)) / omega
+
+
+# buffer
+
+def buffer_current(drive, drives, currents):
+    """Complex harmonic currents of the buffer at a drive swing, interpolated between measured drives.
+
+    currents[i][k] is harmonic k + 1 at drives[i]. Each harmonic is interpolated in magnitude and
+    phase, because the class AB stage bends its fundamental with drive.
+    """
+    order = np.argsort(drives)
+    drives = np.asarray(drives, dtype=float)[order]
+    currents = np.asarray(currents, dtype=complex)[order]
+    if drive < drives.min() * 0.9 or drive > drives.max() * 1.1:
+        raise ValueError(f"drive {drive:.4g} V lies outside the measured {drives.min():.4g} to {drives.max():.4g} V")
+    magnitude = [np.interp(drive, drives, np.abs(currents[:, order])) for order in range(currents.shape[1])]
+    phase = [np.interp(drive, drives, np.unwrap(np.angle(currents[:, order]))) for order in range(currents.shape[1])]
+    return np.asarray(magnitude) * np.exp(1j * np.asarray(phase))
+
+
+def tank_voltage(currents, impedances):
+    """Harmonic phasors of the tank voltage, V_k = I_k Z_k, with the buffer's current taken out of the tank."""
+    return -np.asarray(currents, dtype=complex) * np.asarray(impedances, dtype=complex)
+
+
+def waveform(phasors, points=PHASE_POINTS):
+    """One period of the AC waveform whose harmonic phasors are given, sum of Re(V_k exp(j k theta))."""
+    theta = 2 * np.pi * np.arange(points) / points
+    orders = np.arange(1, len(phasors) + 1)
+    return np.real(np.exp(1j * np.outer(theta, orders)) @ np.asarray(phasors, dtype=complex))
+
+
+def amplitude(phasors):
+    """Half the peak-to-peak swing, the figure the benches measure at the PA input."""
+    wave = waveform(phasors)
+    return 0.5 * (wave.max() - wave.min())
+
+
+def positive_peak(phasors):
+    """Highest excursion above the DC level, which a peak-following detector tracks."""
+    return waveform(phasors).max()
+
+
+# detector
+
+def envelope(phasors, gain):
+    """Detector output change for a tank waveform: it follows the positive peak, not the swing.
+
+    The second harmonic's phase against the fundamental turns as the tank detunes, so the peak
+    and the swing can be largest at different codes.
+    """
+    return gain * positive_peak(phasors)
+
+
+# decision
+
+def decisions_rise(difference, offset, residual, noise_straight, noise_swapped):
+    """Both compares of a step say "higher".
+
+    The straight compare sees difference + residual + offset, the swapped one difference +
+    residual - offset, because the crossbar turns the comparator's own offset around while what
+    the holds add (residual) stays. Noise is drawn separately for each compare.
+    """
+    straight = difference + residual + offset + noise_straight > 0
+    swapped = difference + residual - offset + noise_swapped > 0
+    return straight and swapped
+
+
+class Decision:
+    """One calibration's decision errors, measured as thresholds in hold A minus hold B.
+
+    The comparator's offset turns around with the crossbar. The residual, the centre of the band
+    between the straight and swapped thresholds, stays in A minus B, so against present minus
+    previous it changes sign as the holds swap roles. The bias is what the present sample must
+    exceed the previous one by, whichever hold it is on. Offset, residual and bias are drawn once
+    for the run, noise on each held sample and on each compare.
+    """
+
+    def __init__(self, rng, offset_mean, offset_sigma, residual_mean, residual_sigma, bias_mean, bias_sigma,
+                 hold_noise, compare_noise):
+        self.rng = rng
+        self.offset = rng.normal(offset_mean, offset_sigma)
+        self.residual = rng.normal(residual_mean, residual_sigma)
+        self.bias = rng.normal(bias_mean, bias_sigma)
+        self.hold_noise = hold_noise
+        self.compare_noise = compare_noise
+
+    def sample(self, value):
+        return value + self.rng.normal(0.0, self.hold_noise) if self.hold_noise > 0 else value
+
+    def rise(self, present, previous, present_on_a):
+        straight, swapped = self.rng.normal(0.0, self.compare_noise, 2) if self.compare_noise > 0 else (0.0, 0.0)
+        threshold = self.bias + (self.residual if present_on_a else -self.residual)
+        return decisions_rise(present - previous, self.offset, -threshold, straight, swapped)
+
+
+class Exact:
+    """A decision with no offset and no noise."""
+
+    def sample(self, value):
+        return value
+
+    def rise(self, present, previous, present_on_a):
+        return present > previous
+
+
+# hill-climb
+
+def climb(envelopes, decision):
+    """The calibration logic's climb, step for step, on held envelope samples.
+
+    Code 8 is held first, on hold A. The climb steps up while both decisions say higher; if the very
+    first step up does not rise it tries code 7 against the sample of code 8 and goes down.
+    The present sample becomes the previous one (ping-pong), so a noisy sample is compared
+    twice, and the holds swap roles. At code 15 or 0 a rising step ends the climb on that code; otherwise the climb
+    ends on the last code that rose. Returns the final code and the codes visited.
+    """
+    previous = decision.sample(envelopes[MID_CODE])
+    best = MID_CODE
+    code = MID_CODE + 1
+    present_on_a = False
+    going_down = False
+    visited = [MID_CODE]
+    while True:
+        visited.append(code)
+        present = decision.sample(envelopes[code])
+        at_end = code == (0 if going_down else CODES - 1)
+        if decision.rise(present, previous, present_on_a):
+            if at_end:
+                return code, visited
+            best = code
+            previous = present
+            present_on_a = not present_on_a
+            code = code - 1 if going_down else code + 1
+        elif not going_down and best == MID_CODE and code == MID_CODE + 1:
+            going_down = True
+            code = MID_CODE - 1
+        else:
+            return best, visited
+
+
+def calibration_losses(amplitudes, envelopes, draws, seed, **errors):
+    """Loss of each of draws seeded calibrations against the best fixed code, as fractions."""
+    amplitudes = np.asarray(amplitudes, dtype=float)
+    best = amplitudes.max()
+    rng = np.random.default_rng(seed)
+    codes = np.empty(draws, dtype=int)
+    for draw in range(draws):
+        codes[draw], _ = climb(envelopes, Decision(rng, **errors))
+    return 1.0 - amplitudes[codes] / best, codes
+
+
+# phase noise
+
+def leeson_loaded(series_noise, motional_power, loaded_q, carrier_hz, motional_henry, motional_ohm, temp_c=27.0):
+    """Leeson's F and Ps for a series resonator, referred to the loaded loss R_L = w0 Lx / QL.
+
+    series_noise is the one-sided density (V^2/Hz) of all the noise in series with the motional
+    branch, the resonator's own Rx included, and motional_power is <Im^2> Rx. With F = S / (4 k T R_L)
+    and Ps = <Im^2> R_L, the 1/df^2 part of Leeson's expression is S / (4 Im^2 Lx^2 (2 pi df)^2)
+    (Im the peak current) whatever QL is. Pairing S / (4 k T Rx) with <Im^2> Rx instead reads
+    (Q0 / QL)^2 too high. Returns (F, Ps in W, R_L in ohm).
+    """
+    loaded_ohm = 2 * np.pi * carrier_hz * motional_henry / loaded_q
+    kelvin = temp_c + 273.15
+    noise_factor = series_noise / (4 * BOLTZMANN * kelvin * loaded_ohm)
+    return noise_factor, motional_power / motional_ohm * loaded_ohm, loaded_ohm
+
+
+def leeson_dbc(offset_hz, carrier_hz, loaded_q, noise_factor, signal_power_w, temp_c=27.0):
+    """Leeson's single-sideband phase noise, L(df) = 10 log10[(2 F k T / Ps)(1 + (f0 / (2 QL df))^2)].
+
+    No flicker corner: the estimate is for offsets far above the sustaining amplifier's 1/f corner.
+    """
+    if min(offset_hz, carrier_hz, loaded_q, noise_factor, signal_power_w) <= 0:
+        raise ValueError("Leeson's expression needs positive offset, carrier, Q, F and power")
+    kelvin = temp_c + 273.15
+    floor = 2.0 * noise_factor * BOLTZMANN * kelvin / signal_power_w
+    slope = (carrier_hz / (2.0 * loaded_q * offset_hz)) ** 2
+    return 10.0 * math.log10(floor * (1.0 + slope))

@@ -1,0 +1,80 @@
+"""Known answers for measure.threshold and the header rewrite of benches/decision_stats.py."""
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from latos import measure
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import decision_stats  # noqa: E402
+
+
+def test_threshold_lies_between_the_last_low_and_the_first_high():
+    levels = [-2e-3, -1e-3, 0.0, 1e-3, 2e-3]
+    assert measure.threshold(levels, [0, 0, 0, 1, 1]) == (pytest.approx(0.5e-3), 0)
+
+
+def test_threshold_does_not_depend_on_the_order_of_the_trials():
+    levels = np.array([0.0, -4.0, -2.0, -1.0, -0.5, -0.25, -0.125, -0.0625])
+    high = levels > -0.2
+    forward = measure.threshold(levels, high)
+    backward = measure.threshold(levels[::-1], high[::-1])
+    assert forward == backward == (pytest.approx(-0.1875), 0)
+
+
+def test_threshold_of_a_successive_approximation():
+    # the search of offset.sp: start at 0, move by 4, 2, 1 ... against each decision
+    true, level, levels, high = 1.3, 0.0, [], []
+    for step in [4, 2, 1, 0.5, 0.25, 0.125, 0.0625, 0.03125]:
+        levels.append(level)
+        high.append(level > true)
+        level += -step if level > true else step
+    centre, wrong = measure.threshold(levels, high)
+    assert wrong == 0
+    assert abs(centre - true) <= 0.03125
+
+
+def test_threshold_places_a_lone_wrong_decision_by_its_neighbours():
+    centre, wrong = measure.threshold([1, 2, 3, 4, 5], [0, 1, 0, 1, 1])
+    assert wrong == 1
+    assert centre == pytest.approx(2.5)
+
+
+def test_threshold_fails_beyond_the_levels():
+    with pytest.raises(measure.MeasureError):
+        measure.threshold([1, 2, 3], [1, 1, 1])
+    with pytest.raises(measure.MeasureError):
+        measure.threshold([1, 2, 3], [0, 0, 0])
+    with pytest.raises(measure.MeasureError):
+        measure.threshold([1, 2], [0, 1, 1])
+
+
+HEADER = """* slow_cold
+.lib /kit/cornerMOSlv.lib mos_ss
+.lib /kit/cornerMOShv.lib mos_ss
+.lib /kit/cornerRES.lib res_wcs
+.lib /kit/cornerCAP.lib cap_wcs
+.lib /kit/cornerHBT.lib hbt_wcs
+.lib /kit/cornerDIO.lib dio_ss
+.option seed=1 method=trap
+.temp 0
+.param vdd=1.08"""
+
+
+def test_mismatch_header_takes_the_mismatch_sections_and_the_seed():
+    text = decision_stats.mismatch_header(HEADER, 7)
+    assert ".lib /kit/cornerMOSlv.lib mos_ss_mismatch" in text
+    assert ".lib /kit/cornerRES.lib res_wcs_mismatch" in text
+    assert ".lib /kit/cornerCAP.lib cap_wcs_mismatch" in text
+    assert ".lib /kit/cornerDIO.lib dio_ss\n" in text
+    assert ".option seed=7 method=trap" in text
+    assert decision_stats.mismatch_header(text, 7) == text
+
+
+def test_mismatch_header_refuses_what_it_cannot_draw():
+    with pytest.raises(decision_stats.DecisionStatsError):
+        decision_stats.mismatch_header(HEADER, 0)
+    with pytest.raises(decision_stats.DecisionStatsError):
+        decision_stats.mismatch_header("* no kit\n.temp 27", 3)

@@ -75,12 +75,11 @@ the layout picture below by `layout/plot.py` (`make layout-plot`).
 
 ![Drawn core: tuned_buffer, env_detector and cap_bank](doc/plots/core_layout.png)
 
-The model rows (`phase_noise`, `cal_yield`, `model_agreement`) and the logic flow rows are not
-built yet and stand in `signoff/pending`, with the plan budgets that the circuit still misses.
-One `calibrate` corner takes about 19 minutes on one core of a loaded 8-core machine (10 ps steps over
-2.56 us), so the bench has a 60-minute time-out. The whole-circuit run took 1457 s for the rows
-and 180 s for the planted fault, and the drawn core's run about a minute. The corner crossings
-are recorded in `runs/` (`make crossings`, `make cal-crossing`).
+The model rows, the calibration logic's flow and the comparator's offset are in the datasheet,
+`doc/datasheet.md`, which gives every row at each corner with its source and run, the pins, the
+operating conditions and the plots. What the circuit still misses stands in `signoff/pending`.
+The corner crossings and the decision's offset over 30 mismatch samples at each corner are
+recorded in `runs/` (`make crossings`, `make cal-crossing`, `make offset-corners`).
 
 ## Running it
 
@@ -110,11 +109,12 @@ reason, and CI prints that list.
 |---|---|
 | `circuits/` | one block a file, hand-written ngspice subcircuits, and the top level `latos.spice` |
 | `models/` | off-chip parts: resonator, bondwires, pads, tank coil, PA input |
-| `rtl/` | `latos_cal.sv`, the calibration state machine, and its self-checking testbench |
+| `rtl/` | `latos_cal.sv`, the calibration state machine, its self-checking testbench, and the model's tank at each corner for it (`tank_model.svh`, written by `gen_tank_model.py`) |
 | `benches/` | ngspice testbenches and the scripts that read their raw files |
 | `layout/` | `core.py`, the gdstk script that draws the core (`make layout`), and `plot.py` for its picture |
 | `sizing/` | gm/ID tables from the kit's models, and a sizing script for each block |
-| `latos/` | the measurement package (raw files, amplitude, tone fit, harmonics, decision resolution) |
+| `latos/` | the measurement package (raw files, amplitude, tone fit, harmonics, thresholds, decision resolution) and the model (`model.py`: tank, detector, decision, hill-climb, Leeson) |
+| `flow/` | `latos_flow.py`, which runs `latos_cal` through the kit's stock OpenROAD flow (`make flow`), its configuration and constraints |
 | `signoff/` | the whole circuit's configuration (`latos.toml`, kind models), the drawn core's (`core.toml`, kind analog), the locked limits and the pending list |
 | `runs/` | recorded runs of the make targets too long for CI: crossings, ring-down, pole check, calibration cases |
 | `doc/` | plan review, and `doc/notes/` with each design failure, its cause and fix |

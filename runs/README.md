@@ -17,3 +17,4 @@ figure of its runs (`make figures`), since the summary lines of `signoff sim` ar
 | `cal-crossing-fast_hot_low.txt` | `make cal-crossing` | `calibrate` at ff, 70 C and 1.08 V, the crossing with the lowest best-code amplitude in `sweep` |
 | `cal-60ff-tt.txt` | `make cal-60ff` | calibration with 60 fF added to the tank, best code moved from 9 to 7 |
 | `cal-peak84-tt.txt` | `make cal-peak84` | calibration with the tank peak moved near code 8.4 |
+| `offset-CORNER.txt` | `make offset-corners` | the decision's thresholds (offset untrimmed, residual after swapping, dead band, bias) over 30 mismatch samples at tt, slow_cold and fast_hot (`benches/offset.toml`) |
