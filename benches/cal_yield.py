@@ -17,7 +17,7 @@ LOSS_LIMIT = 0.03
 # Mismatch seeds of the comparator and holds measured in this run. One seed costs 60 to 110 s of
 # CPU, so CI measures three; make offset-corners records all 30 at each corner.
 OFFSET_SEEDS = range(1, 4)
-PARALLEL_RUNS = 4
+PARALLEL_RUNS = 5
 
 
 def main():
@@ -27,15 +27,16 @@ def main():
     # The block runs are independent, one ngspice thread each. They run side by side so that
     # this bench, queued behind the mismatch samples of decide, does not stretch CI's tail.
     with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
-        buffer = pool.submit(blocks.buffer_currents, blocks.oscillator_swing(blocks.supply()))
+        swing = pool.submit(blocks.oscillator_swing)
+        buffer = pool.submit(lambda: blocks.buffer_currents(swing.result()))
         admittance_off = pool.submit(blocks.tank_admittances, False)
         admittance_on = pool.submit(blocks.tank_admittances, True)
         noise_run = pool.submit(decision_stats.noise, header, cells, work)
         offset_runs = [pool.submit(decision_stats.offset_figures, header, cells, work, seed) for seed in OFFSET_SEEDS]
         measured = [run.result() for run in offset_runs]
         noise = noise_run.result()
-        after = blocks.model_tank(False, buffer.result(), admittance_off.result())
-        during = blocks.model_tank(True, buffer.result(), admittance_on.result())
+        after = blocks.model_tank(swing.result(), False, buffer.result(), admittance_off.result())
+        during = blocks.model_tank(swing.result(), True, buffer.result(), admittance_on.result())
 
     # tank: amplitudes after calibration (detector off), envelopes during the climb (on)
     amplitudes = after["amplitudes"]
@@ -76,6 +77,7 @@ def main():
 
     for code in range(model.CODES):
         print(f"model_amp_c{code}_mv = {amplitudes[code] * 1e3:.2f}")
+    print(f"osc_swing_mv = {swing.result() * 1e3:.2f}")
     print(f"model_best_code = {best_code}")
     print(f"model_env_best_code = {envelope_code}")
     print(f"detector_gain = {gain:.4f}")

@@ -15,9 +15,7 @@ CARRIER = 2.4718e9
 HARMONICS = 3
 COIL_HENRY = 5e-9
 
-# The oscillator's swing at osc from the startup bench, as core_sweep drives the drawn core:
-# about 318, 357 and 350 mV at 1.08, 1.2 and 1.32 V.
-SWING_BY_SUPPLY = [(1.14, 0.318), (1.26, 0.357), (10.0, 0.350)]
+# The source resistance stands for the oscillator's core node, whose C2 is near 90 ohm at the carrier.
 OSC_SOURCE_OHM = 100
 
 # drives around the oscillator's swing, for the buffer's current against drive
@@ -41,8 +39,28 @@ def supply():
     return float(os.environ.get("SIGNOFF_VDD", "1.2"))
 
 
-def oscillator_swing(vdd):
-    return next(swing for limit, swing in SWING_BY_SUPPLY if vdd < limit)
+def oscillator_swing():
+    """Swing at osc in the oscillator's steady state at this corner, trim 8, the buffer as its load.
+
+    The phase_noise bench's seeded transient reaches it in 250 ns: the motional current starts
+    near its final value, and a run that still moves is run again from where its envelope heads.
+    """
+    import phase_noise
+    from osc_loop import offchip
+
+    parts = offchip()
+    seed = phase_noise.KICK_MA
+    for attempt in range(2):
+        stem = f"osc_tran{attempt}"
+        process = phase_noise.run(f"{stem}.sp", phase_noise.tran_deck(parts, seed, stem))
+        phase_noise.finish(process, f"{stem}.sp", [f"{stem}.raw"])
+        state = phase_noise.steady_state(parts, stem)
+        if abs(state["drift_pct"]) <= phase_noise.RESEED_PCT:
+            return state["swing"]
+        seed = state["final_ma"]
+    if abs(state["drift_pct"]) > phase_noise.SETTLE_LIMIT_PCT:
+        raise BlockError(f"the oscillator's power still moves {state['drift_pct']:.2f}% at the end of its run")
+    return state["swing"]
 
 
 def standard_cells(lines, netlist):
@@ -210,12 +228,11 @@ def tank_phasors(admittance, drives, currents, swing):
     return np.asarray([model.tank_voltage(current, 1.0 / admittance[code]) for code in range(model.CODES)])
 
 
-def model_tank(detector_on=False, buffer=None, admittance=None):
+def model_tank(swing, detector_on=False, buffer=None, admittance=None):
     """Everything the tank model needs at this corner: per-code phasors, amplitudes and detunings.
 
     The buffer's currents and the tank's admittances are simulated here unless they are given.
     """
-    swing = oscillator_swing(supply())
     drives, currents = buffer if buffer is not None else buffer_currents(swing)
     if admittance is None:
         admittance = tank_admittances(detector_on)

@@ -32,15 +32,17 @@ def core_amplitude(code, swing):
 
 
 def main():
-    tank = blocks.model_tank()
+    swing = blocks.oscillator_swing()
+    tank = blocks.model_tank(swing)
     amplitudes = tank["amplitudes"]
     best_code, best = measure.best_of(amplitudes)
-    simulated = core_amplitude(best_code, tank["swing"])
+    simulated = core_amplitude(best_code, swing)
     for code in range(model.CODES):
         print(f"model_c{code}_mv = {amplitudes[code] * 1e3:.2f}")
     capacitance = model.tank_capacitance(tank["admittance"][:, 0], blocks.CARRIER, blocks.COIL_HENRY)
     print(f"bank_step_ff = {np.mean(np.diff(capacitance)) * 1e15:.2f}")
     print(f"detuning_per_code = {np.mean(np.abs(np.diff(tank['detuning']))):.4f}")
+    print(f"osc_swing_mv = {swing * 1e3:.2f}")
     print(f"model_best_code = {best_code}")
     print(f"model_best_mv = {best * 1e3:.2f}")
     print(f"core_best_mv = {simulated * 1e3:.2f}")
