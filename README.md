@@ -94,7 +94,8 @@ The tests (pytest on the measurement package, then `signoff run` on every config
     make test
 
 Both need the machine's tools: ngspice 45 with XSPICE and its Icarus co-simulation (`ivlng`),
-Icarus Verilog, Magic, netgen and KLayout, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with
+Icarus Verilog, Magic, netgen and KLayout, OpenROAD, OpenSTA and Yosys with the stock
+OpenROAD-flow-scripts under `$FLOW_HOME` (for `latos_cal`'s flow), the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with
 the packages of `requirements.txt`, the Python named by `$PYTHON_EXE` with KLayout's module (the
 layout script draws the kit's PCells through it, and CI adds gdstk to it), and `signoff`, the
 project's sign-off command. `.ci/run` installs the Python

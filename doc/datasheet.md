@@ -86,18 +86,109 @@ the same corner.
 
 ## Calibration
 
+The plot below shows every fixed code of the `sweep` bench (detector off, as after calibration)
+and the code that `calibrate` froze, at each corner. At tt and slow_cold the calibrated code is
+the best fixed code. At fast_hot the climb stops one code low, because the detector follows the
+positive peak of a tank waveform with about 5% second harmonic, and that peak is largest one
+code below the swing. The loss stays inside the 3% limit there, but the `detector_target` row
+is not met.
+
 ![Fixed codes and the calibrated code at the three corners](plots/calibration.png)
+
+The trace shows a calibration at tt in the whole circuit: the oscillator and tank come up, the
+climb tries code 9, turns down to 7 and 6, and freezes on 7. After `done` the bench steps every
+code in manual mode to find the best fixed code.
 
 ![Calibration at tt: tank swing, envelope and code](plots/calibration_trace.png)
 
+### Decision offset and noise
+
+The decision compares two held envelopes, straight and through the swapped crossbar, so the
+StrongARM's own offset becomes a dead band around zero instead of an error. What the swap does
+not cancel is the residual (the centre of that band, set by the holds) and a small bias toward the
+present sample. The `offset` bench finds all four thresholds of each mismatch sample by successive
+approximation to 0.06 mV, at the holds' input:
+
+OFFSET_TABLE
+
+The noise of one decision is an estimate from `.noise`, since the kit's devices are silent in a
+transient. Per compare it is about 0.4 mV from the comparator (the kT/C frozen on its gates as the
+crossbar opens and the input pair over its integration time) and 0.16 to 0.25 mV on each held
+sample (the detector and the hold's own kT/C). These are the figures that `cal_yield` measures at
+each corner and draws from.
+
+### Model
+
+`latos/model.py` builds the tank at each corner from block simulations that the bench runs at
+that corner: the small-signal admittance at the tank node for every code (buffer, bank, detector,
+coil and PA input), the buffer's harmonic currents into a tank held at its DC level at three
+drives around the oscillator's swing, and that swing itself from a seeded steady-state run of the
+oscillator. The tank voltage per code is the buffer's current times the tank's impedance at each
+harmonic, so the model gives both the swing and the positive peak that the detector follows. The
+detector's gain comes from a short run on the model's own best-code waveform. The climb is the
+logic's, step for step, with the measured offset, residual, bias and noise drawn for each of 1000
+calibrations.
+
+The model's best-code amplitude agrees with a short run of the extracted core at that code within
+MODEL_FIT_RANGE (`model_agreement`). It also shows where the design is thin. The envelope peaks
+0.55 to 0.65 codes below the amplitude at every corner, so the calibrated code lands one below the
+best whenever the tank's peak falls just above a code. At the chip's own tank this costs nothing
+at tt and slow_cold and 0.4% of the calibrations at fast_hot. With the tank's peak moved to random
+codes, as the logic's testbench does, about 4% of calibrations lose more than 3%. A detector that
+follows the swing would remove this and is not built.
+
+### Calibration logic
+
+`latos_cal` is about 260 cells of the kit's standard-cell library. The kit's stock OpenROAD flow
+(`make flow`) places and routes it at 50 MHz with CORNERS = slow fast and a 5% derate, and OpenSTA
+then times the routed design at each corner alone:
+
+FLOW_TABLE
+
+The self-checking testbench runs 1000 calibrations on the model's tank at the three corners, with
+its peak moved to random codes, and 1338 more around changes of `man`, `en` and `rst_n` at every
+clock of a calibration. It judges the logic on the envelope that it climbs and counts apart the
+calibrations whose amplitude loses more than 3% (AMPLITUDE_MISSES of 1000).
+
 ## Oscillator
+
+The oscillator starts from the enable kick and settles within about 0.6 us at every corner. The
+spike at 50 ns is the enable edge coupling into `osc`.
 
 ![Start-up of the swing at osc](plots/startup.png)
 
 ## Phase noise
 
+The phase noise is an estimate by Leeson's expression, L(df) = 10 log10[(2 F k T / Ps)(1 + (f0 /
+(2 QL df))^2)], with no flicker corner. The `phase_noise` bench takes the carrier power from a
+seeded steady-state run of the oscillator, the noise factor from `.noise` of the sustaining
+amplifier referred to a source in series with the motional branch, and the loaded Q from the
+phase slope of the open loop. F and Ps are both referred to the loaded loss, w0 Lx / QL, so that
+the 1/df^2 part equals the series-noise result whatever QL is. The kit's rppd resistors make their
+full 4kTR in `.noise`, which the bench checks.
+
+PN_TABLE
+
 ![Leeson estimate of the phase noise at the three corners](plots/phase_noise.png)
 
 ## Layout
 
+The buffer, its bank and the envelope detector are drawn by `layout/core.py` from the kit's
+PCells and pass DRC and LVS in signoff's own decks.
+
+AREA_TABLE
+
 ![Drawn core: tuned_buffer, env_detector and cap_bank](plots/core_layout.png)
+
+## Plan budgets not met
+
+These budgets of the design plan are missed and stand in `signoff/pending`. None of them fails a
+row of the specification.
+
+| Budget | Plan | Reached |
+|---|---|---|
+| Comparator offset, untrimmed | 0.9 mV rms | OFFSET_BUDGET |
+| Detector gain near the best code | 0.75 | 0.50 to 0.81 (sweep and crossings) |
+| Bank step, extracted | 26 to 30 fF | 27.0, 30.1 and 23.9 fF at tt, slow_cold and fast_hot |
+| Enable kick, motional current | 0.5 mA | 0.20 to 0.29 mA |
+| Swing at osc | 350 mV | about 317 mV at slow_cold, 309 to 368 mV at the crossings |
