@@ -7,8 +7,9 @@ import numpy as np
 import model_blocks as blocks
 from model_blocks import measure, model, rawfile
 
-# the core settles for SETTLE after the buffer is enabled, then its swing is read over WINDOW
-SETTLE = 30e-9
+# The core settles for SETTLE after the buffer is enabled, then its swing is read over WINDOW. The
+# buffer's gate bias takes about 25 ns to come up, and at 30 ns the swing still grew 0.5% in 4 ns.
+SETTLE = 50e-9
 WINDOW = 8e-9
 
 

@@ -109,7 +109,17 @@ not cancel is the residual (the centre of that band, set by the holds) and a sma
 present sample. The `offset` bench finds all four thresholds of each mismatch sample by successive
 approximation to 0.06 mV, at the holds' input:
 
-OFFSET_TABLE
+| Corner | Samples | Offset untrimmed, mean and rms | Residual after swapping, mean and rms | Dead band, mean and largest | Bias toward the present sample |
+|---|---|---|---|---|---|
+| tt | 30 | -0.22 mV, 1.38 mV | 0.003 mV, 0.124 mV | 1.07 mV, 3.21 mV | 0.006 mV |
+| slow_cold | 29 of 30 | -0.10 mV, 1.32 mV | 0.011 mV, 0.168 mV | 1.04 mV, 2.84 mV | 0.007 mV |
+| fast_hot | 30 | -0.40 mV, 1.62 mV | -0.004 mV, 0.130 mV | 1.27 mV, 4.04 mV | 0.009 mV |
+
+These are the recorded runs of `make offset-corners` (`runs/offset-tt.txt` and the others, commit
+d3d8bc1, transistors with the detector extracted). Sample 28 at slow_cold stopped with "timestep
+too small" and is left out (`doc/notes/offset-timestep.md`). The swap takes the 1.3 to 1.6 mV
+offset down to a residual of 0.12 to 0.17 mV rms, and the dead band only makes the climb stop on
+a step smaller than itself, which near the peak costs well under the 3% limit.
 
 The noise of one decision is an estimate from `.noise`, since the kit's devices are silent in a
 transient. Per compare it is about 0.4 mV from the comparator (the kT/C frozen on its gates as the
@@ -187,7 +197,7 @@ row of the specification.
 
 | Budget | Plan | Reached |
 |---|---|---|
-| Comparator offset, untrimmed | 0.9 mV rms | OFFSET_BUDGET |
+| Comparator offset, untrimmed | 0.9 mV rms | 1.38, 1.32 and 1.62 mV rms at tt, slow_cold and fast_hot |
 | Detector gain near the best code | 0.75 | 0.50 to 0.81 (sweep and crossings) |
 | Bank step, extracted | 26 to 30 fF | 27.0, 30.1 and 23.9 fF at tt, slow_cold and fast_hot |
 | Enable kick, motional current | 0.5 mA | 0.20 to 0.29 mA |
