@@ -50,12 +50,16 @@ def read_values(path):
     return values
 
 
+def number(value):
+    return f"{value:.0f}" if float(value).is_integer() else f"{value:g}"
+
+
 def limit_text(report_row):
     parts = []
     if "min" in report_row:
-        parts.append(f"at least {report_row['min']:g}")
+        parts.append(f"at least {number(report_row['min'])}")
     if "max" in report_row:
-        parts.append(f"at most {report_row['max']:g}")
+        parts.append(f"at most {number(report_row['max'])}")
     return ", ".join(parts)
 
 
@@ -77,8 +81,13 @@ def table(config, values):
             sys.exit(f"datasheet_tables: no figure of {row['name']} in the run")
         cells = []
         for corner in CORNERS:
-            samples = [value for where, (value, _) in figures.items() if where == corner or where.startswith(corner + " ")]
-            cells.append(samples[0] if len(samples) == 1 else (f"{len(samples)} samples" if samples else ""))
+            samples = [float(value) for where, (value, _) in figures.items()
+                       if where == corner or where.startswith(corner + " ")]
+            if len(samples) > 1:
+                worst = max(samples) if "max" in row else min(samples)
+                cells.append(f"{number(worst)} (worst of {len(samples)} samples)")
+            else:
+                cells.append(number(samples[0]) if samples else "")
         unit = next(iter(figures.values()))[1]
         name = f"`{row['name']}`" + (" (stretch)" if row["stretch"] else "")
         lines.append(f"| {name} | {limit_text(row)} | {' | '.join(cells)} | {unit} | {SOURCE.get(row['name'], '')} |")

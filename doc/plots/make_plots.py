@@ -61,16 +61,19 @@ def code_sweep(run, output):
         calibrate = run / "spec" / "calibrate" / corner / "post.log"
         values, calibrated = figures(sweep), figures(calibrate)
         amplitude = [need(values, f"amp_c{code}_mv", sweep) for code in range(16)]
-        line, = axis.plot(range(16), amplitude, marker="o", markersize=3, label=corner)
+        manual = [need(calibrated, f"fixed_c{code}_mv", calibrate) for code in range(16)]
+        line, = axis.plot(range(16), amplitude, marker="o", markersize=3, label=f"{corner}, sweep")
+        axis.plot(range(16), manual, linestyle="--", linewidth=0.9, color=line.get_color(),
+                  label=f"{corner}, calibrate's fixed codes")
         axis.plot([need(calibrated, "cal_code", calibrate)], [need(calibrated, "amplitude_mv", calibrate)],
                   marker="*", markersize=11, color=line.get_color(), linestyle="none")
     axis.axhline(250, color="grey", linestyle="--", linewidth=0.8)
     axis.set_xlabel("bank code")
     axis.set_ylabel("peak amplitude at the PA input (mV)")
-    axis.set_title("Fixed codes (sweep) and the calibrated code (star)")
+    axis.set_title("Fixed codes and the calibrated code (star)")
     axis.set_xticks(range(0, 16, 2))
     axis.grid(alpha=0.3)
-    axis.legend(fontsize=8)
+    axis.legend(fontsize=6.5)
     save(fig, output)
 
 

@@ -29,57 +29,35 @@ The tank therefore lands on the carrier whatever the corner or the wiring adds.
 
 The buffer, its bank and the envelope detector are drawn (`layout/core.py`), pass DRC and LVS, and
 every bench of the whole circuit simulates them from their extraction. The oscillator, the
-track-and-holds, the comparator and the bias stay schematics. All figures below come from one
-`.ci/run` of commit 9299630 in a clean clone (2026-12-21, 1711 s on 8 cores). The later commit
-52acf85 only restructures the layout script, which draws the same geometry. The typical corner (tt) is 1.2 V and 27 C. The
-corner slow_cold is ss at 1.08 V and 0 C with worst-case resistors and capacitors, and fast_hot
-is ff at 1.32 V and 70 C with best-case ones. "Extracted" marks a figure of a run with the drawn
-core extracted.
+track-and-holds, the comparator and the bias stay schematics. The figures below come from one
+`.ci/run` of commit db1875c in a clean clone (2026-12-21, 2302 s on 8 cores). The typical corner
+(tt) is 1.2 V and 27 C, slow_cold is ss at 1.08 V and 0 C with worst-case passives, and fast_hot
+is ff at 1.32 V and 70 C with best-case passives. The datasheet, `doc/datasheet.md`, gives every
+row at each corner with its source, the pins, the operating conditions, the decision's offset and
+noise, the phase noise, the flow and the plots.
 
 | Row | Figure | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| `osc_startup` | swing 1 us after enable, off its final value | at most 10 % | 0.0006 % | 0.0055 % | 0.0012 % |
-| `osc_mode` | carrier frequency | 2.4403 to 2.4940 GHz | 2.4718 GHz | 2.4713 GHz | 2.4724 GHz |
-| `main_tt`, `main` | PA-input amplitude after calibration, whole circuit (extracted) | at least 250 mV | 388.7 mV | 311.2 mV | 381.8 mV |
-| `cal_time` | code frozen after calibration start (extracted) | at most 1.2 us | 0.32 us | 0.42 us | 0.32 us |
-| `cal_loss` | calibrated amplitude below the best fixed code (extracted) | at most 3 % | 0.03 % | 0.03 % | 2.18 % |
-| `power` | oscillator and buffer power after calibration (extracted) | at most 2.5 mW | 1.40 mW | | |
-| `best_amplitude` | best fixed-code amplitude, detector off (extracted) | at least 250 mV | 398.9 mV | 323.6 mV | 396.7 mV |
-| `bank_range` | best code (extracted) | 1 to 14 | 7 | 6 | 8 |
-| `core_best_amplitude` | the same, drawn core alone (`core.toml`, extracted) | at least 250 mV | 403.0 mV | 323.3 mV | 394.1 mV |
-| `freq_pull` (stretch) | carrier shift across the 16 codes (extracted) | at most 20 ppm | 2.46 ppm | 2.13 ppm | 2.75 ppm |
-| `decision` | resolved amplitude step on the buffer's tank waveform, worst of 30 mismatch samples | at most 7.5 mV | 6.03 mV | | |
-| `decision_corners` | the same, nominal devices | at most 7.5 mV | 1.50 mV | 1.50 mV | 1.50 mV |
-| `swapped_gain` | difference seen through the swapped crossbar | at least 0.9 | 0.916 | 0.925 | 0.906 |
-| `off_drain` | lowest off bank drain over the 16 codes (extracted) | at least 0 V | 0.30 V | 0.29 V | 0.36 V |
-| `detector_target` | envelope's best code off the amplitude's, detector on (extracted) | 0 codes | 0 | 0 | 1, pending |
-| `bondwire_damping` | gm up to which the bondwire mode stays damped, trim 0 | at least 30 mS | 36.6 mS | 41.2 mS | 32.1 mS |
-| `ringdown_q` | resonator model's Q under the RF integration, off its element values | within 5 % | 0.39 % | | |
-| `logic_bench`, `logic_cases`, `logic_reset` | self-checking logic testbench in Icarus | 0 failures, 1000 runs, 0 unknown | 0, 2313, 0 | | |
+| `main` | PA-input amplitude after calibration, whole circuit (extracted core) | at least 250 mV | 388.7 mV | 311.2 mV | 381.8 mV |
+| `cal_loss` | calibrated amplitude below the best fixed code | at most 3 % | 0.03 % | 0.03 % | 2.18 % |
+| `cal_time` | code frozen after calibration start | at most 1.2 us | 0.32 us | 0.42 us | 0.32 us |
+| `power` | oscillator and buffer power after calibration | at most 2.5 mW | 1.40 mW | | |
+| `decision` | resolved amplitude step, worst of 30 mismatch samples | at most 7.5 mV | 6.03 mV | | |
+| `phase_noise` | L(1 MHz), Leeson estimate from .noise (model) | at most -122 dBc/Hz | -151.3 | -151.5 | -150.2 |
+| `cal_yield` | calibrations within 3% of the best code, 1000 draws (model) | at least 99 % | 100 % | 100 % | 99.6 % |
+| `model_agreement` | model against the extracted core, best-code amplitude | at most 10 % | 0.82 % | 0.78 % | 1.13 % |
+| `flow_setup`, `flow_hold` | worst slack of `latos_cal` after the stock OpenROAD flow, slow and fast | at least 0 ns | 3.44 ns, 0.131 ns | | |
+| `detector_target` | envelope's best code off the amplitude's (project row) | 0 codes | 0 | 0 | 1, pending |
 
-The rows from `off_drain` on, `decision_corners` and `swapped_gain` are the project's own. The
-drawn core's areas are 1052.7 um2 (`tuned_buffer`), 5496.9 um2 (`cap_bank`) and 2840.0 um2
-(`env_detector`), with 49.9, 254.9 and 82.6 fF of extracted wiring. The decision's 30 samples
-resolve 1.5 to 6.0 mV, and the comparator's offset alone is 1.49 mV rms (doc/notes), so the
-decision holds the limit with little margin.
-
-The calibrated code is the best fixed code at tt and slow_cold. At fast_hot the detector's
-envelope peaks one code below the amplitude (`detector_target`), so the climb stops there, 2.18%
-down. The detector follows the positive peak of a tank with about 5% second harmonic, and that
-row stays pending until a detector that follows the swing is built.
+`signoff run signoff/core.toml` ends in SIGNOFF PASS and `signoff run signoff/latos.toml` in
+SIGNOFF OPEN, with only `detector_target` open. The drawn core's planted layout fault and the
+whole circuit's two planted faults (a circuit slip and a logic slip) are caught. What the circuit still misses stands in `signoff/pending`. The corner crossings and the
+decision's offset over 30 mismatch samples at each corner are recorded in `runs/` (`make
+crossings`, `make cal-crossing`, `make offset-corners`). CI took 38 minutes, over its 30-minute
+aim (`doc/notes/ci-runtime-model-benches.md`), and one `calibrate` corner alone takes about 22
+minutes on one core of the loaded machine, so that bench has a 60-minute time-out.
 
 ![Fixed-code sweep and calibrated code at the three corners](doc/plots/calibration.png)
-
-The plot is made by `doc/plots/make_plots.py` from the post-processing logs of the same run, and
-the layout picture below by `layout/plot.py` (`make layout-plot`).
-
-![Drawn core: tuned_buffer, env_detector and cap_bank](doc/plots/core_layout.png)
-
-The model rows, the calibration logic's flow and the comparator's offset are in the datasheet,
-`doc/datasheet.md`, which gives every row at each corner with its source and run, the pins, the
-operating conditions and the plots. What the circuit still misses stands in `signoff/pending`.
-The corner crossings and the decision's offset over 30 mismatch samples at each corner are
-recorded in `runs/` (`make crossings`, `make cal-crossing`, `make offset-corners`).
 
 ## Running it
 

@@ -13,3 +13,13 @@ idle. The drawn core's configuration runs beside the whole circuit's instead of 
 
 The offset bench's 30 samples cost about 40 CPU-minutes a corner, so they are recorded runs
 (`make offset-corners`) and CI measures three seeds inside cal_yield.
+
+It was not enough. The clean-clone CI run of db1875c took 2302 s: the whole circuit's rows 2002 s
+and its two faults 274 s, with the drawn core's run inside that time. Every bench ran 15 to 20%
+slower than in the run of 9299630 (one calibrate corner 1357 s against 1157 s, a decide sample
+about 165 s against 135 s), and the last five decide samples took up to 289 s while cal_yield's
+side-by-side runs held more processes than cores. signoff queues benches in the order of their
+rows, so the model rows and decide's nominal corners run at the tail, behind the 30 samples. The
+next steps are to run cal_yield's blocks one after another again and to cut the CPU of decide
+and calibrate, which hold three quarters of the run.
+
