@@ -51,13 +51,19 @@ noise, the phase noise, the flow and the plots.
 
 `signoff run signoff/core.toml` ends in SIGNOFF PASS and `signoff run signoff/latos.toml` in
 SIGNOFF OPEN, with only `detector_target` open. The drawn core's planted layout fault and the
-whole circuit's two planted faults (a circuit slip and a logic slip) are caught. What the circuit still misses stands in `signoff/pending`. The corner crossings and the
-decision's offset over 30 mismatch samples at each corner are recorded in `runs/` (`make
-crossings`, `make cal-crossing`, `make offset-corners`). CI took 38 minutes, over its 30-minute
+whole circuit's two planted faults (a circuit slip and a logic slip) are caught. What the circuit
+still misses stands in `signoff/pending`. The corner crossings and the decision's offset over 30
+mismatch samples at each corner are recorded in `runs/` (`make crossings`, `make cal-crossing`,
+`make offset-corners`). CI took 38 minutes, over its 30-minute
 aim (`doc/notes/ci-runtime-model-benches.md`), and one `calibrate` corner alone takes about 22
 minutes on one core of the loaded machine, so that bench has a 60-minute time-out.
 
 ![Fixed-code sweep and calibrated code at the three corners](doc/plots/calibration.png)
+
+The plot is made by `doc/plots/make_plots.py` from the same CI run, and the layout picture below
+by `layout/plot.py` (`make layout-plot`).
+
+![Drawn core: tuned_buffer, env_detector and cap_bank](doc/plots/core_layout.png)
 
 ## Running it
 
