@@ -4,7 +4,6 @@ import argparse
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,7 +12,7 @@ import numpy as np
 BENCHES = Path(__file__).resolve().parent
 sys.path.insert(0, str(BENCHES.parent))
 sys.path.insert(0, str(BENCHES))
-from latos import measure, rawfile  # noqa: E402
+from latos import measure, rawfile, spice  # noqa: E402
 import offset_post  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
@@ -23,12 +22,7 @@ NOISE_DECK = BENCHES / "noise_decision.sp"
 SAMPLE_SPACING = 100e-9
 # the kit's corner libraries that have a _mismatch section
 MISMATCH_LIBRARIES = ("cornerMOSlv.lib", "cornerMOShv.lib", "cornerRES.lib", "cornerCAP.lib", "cornerHBT.lib")
-_ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
-                    r"Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|"
-                    r"Unable to open input file|Unknown model type", re.M)
-
-
-class DecisionStatsError(RuntimeError):
+class DecisionStatsError(spice.SpiceError):
     pass
 
 
@@ -69,16 +63,10 @@ def run_deck(folder, name, header_text, netlist, body):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(header_text + "\n")
-    deck = folder / f"{name}.sp"
-    deck.write_text(f"* {name}\n.include {folder / 'header.spice'}\n.include {Path(netlist).resolve()}\n{body}\n.end\n")
+    text = f"* {name}\n.include {folder / 'header.spice'}\n.include {Path(netlist).resolve()}\n{body}\n.end\n"
     begun = os.times()
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    log = spice.run(folder, f"{name}.sp", text)
     ended = os.times()
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    found = [line.strip() for line in log.split("\n") if _ERROR.search(line)]
-    if done.returncode != 0 or found:
-        raise DecisionStatsError(f"ngspice failed on {deck}: {'; '.join(found[:3]) or f'exit code {done.returncode}'}")
     return log, (ended.children_user + ended.children_system) - (begun.children_user + begun.children_system)
 
 

@@ -1,7 +1,6 @@
 """Block simulations that give the model its parameters at the corner signoff runs."""
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -9,7 +8,8 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from latos import measure, model, rawfile  # noqa: E402
+from latos import measure, model, rawfile, spice  # noqa: E402
+from latos.spice import signoff_files  # noqa: E402
 
 CARRIER = 2.4718e9
 HARMONICS = 3
@@ -23,16 +23,8 @@ DRIVE_SCALES = (0.85, 1.0, 1.15)
 DRIVE_SETTLE = 16e-9
 DRIVE_FIT = 4e-9
 
-class BlockError(RuntimeError):
+class BlockError(spice.SpiceError):
     pass
-
-
-def signoff_files():
-    """The kit header, cell netlist and run folder that signoff gives a command bench."""
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
-    if missing := [name for name in names if not os.environ.get(name)]:
-        raise BlockError(f"{', '.join(missing)} not set; run this as a signoff command bench")
-    return [Path(os.environ[name]) for name in names]
 
 
 def supply():
@@ -50,10 +42,10 @@ def oscillator_swing():
 
     parts = offchip()
     seed = phase_noise.KICK_MA
+    _, _, work = signoff_files()
     for attempt in range(2):
         stem = f"osc_tran{attempt}"
-        process = phase_noise.run(f"{stem}.sp", phase_noise.tran_deck(parts, seed, stem))
-        phase_noise.finish(process, f"{stem}.sp", [f"{stem}.raw"])
+        spice.run(work, f"{stem}.sp", phase_noise.tran_deck(parts, seed, stem), [f"{stem}.raw"])
         state = phase_noise.steady_state(parts, stem)
         if abs(state["drift_pct"]) <= phase_noise.RESEED_PCT:
             return state["swing"]
@@ -91,14 +83,7 @@ def run_ngspice(name, lines, outputs):
     header, netlist, work = signoff_files()
     deck = [f"* {name}", f".include {header}", f".include {netlist}", f".include {ROOT}/models/offchip.spice"]
     deck += standard_cells(lines, netlist)
-    (work / f"{name}.sp").write_text("\n".join(deck + lines + [".end"]) + "\n")
-    for output in outputs:
-        (work / output).unlink(missing_ok=True)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=work, capture_output=True, text=True)
-    (work / f"{name}.log").write_text(result.stdout + result.stderr)
-    missing = [output for output in outputs if not (work / output).exists()]
-    if result.returncode != 0 or missing or re.search(r"(?mi)^\s*error", result.stdout + result.stderr):
-        raise BlockError(f"{name}: ngspice failed, missing {missing}\n{(result.stdout + result.stderr)[-3000:]}")
+    spice.run(work, f"{name}.sp", "\n".join(deck + lines + [".end"]) + "\n", outputs)
     return [work / output for output in outputs]
 
 

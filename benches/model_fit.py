@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 import model_blocks as blocks
-from model_blocks import measure, model, rawfile
+from model_blocks import measure, model, rawfile, spice
 
 # The core settles for SETTLE after the buffer is enabled, then its swing is read over WINDOW. The
 # buffer's gate bias takes about 25 ns to come up, and at 30 ns the swing still grew 0.5% in 4 ns.
@@ -53,5 +53,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (blocks.BlockError, measure.MeasureError, ValueError) as error:
+    except (spice.SpiceError, measure.MeasureError, ValueError) as error:
         sys.exit(f"model_fit: {error}")

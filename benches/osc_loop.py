@@ -1,27 +1,21 @@
 #!/usr/bin/env python3
 """Pole check of the Pierce oscillator's small-signal network: resonator mode and bondwire mode."""
 import argparse
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from latos import spice  # noqa: E402
+from latos.spice import signoff_files  # noqa: E402
+
 PORTS = ["xi", "xo", "xosc.gate", "osc"]
 RESONATOR_GHZ = 2.48
 SEARCH_GHZ = (4.0, 30.0)
 GRID_MHZ = 10.0
-
-
-def signoff_files():
-    """The kit header and cell netlist that signoff writes for this corner."""
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
-    if missing := [name for name in names if not os.environ.get(name)]:
-        sys.exit(f"osc_loop: {', '.join(missing)} not set; run it as signoff's osc_poles bench")
-    return [Path(os.environ[name]) for name in names]
 
 
 def trim_sources(code):
@@ -63,13 +57,7 @@ def admittances(code):
     start, stop = 1.0, SEARCH_GHZ[1] + 1.0
     points = int(round((stop - start) * 1000 / GRID_MHZ)) + 1
     _, _, work = signoff_files()
-    for name in ["op.txt"] + [f"port{index}.txt" for index in range(len(PORTS))]:
-        (work / name).unlink(missing_ok=True)
-    (work / "ports.sp").write_text(deck(code, start, stop, points))
-    result = subprocess.run(["ngspice", "-b", "ports.sp"], cwd=work, capture_output=True, text=True)
-    missing = [name for name in ["op.txt"] + [f"port{index}.txt" for index in range(len(PORTS))] if not (work / name).exists()]
-    if result.returncode != 0 or missing or re.search(r"(?m)^Error", result.stdout + result.stderr):
-        sys.exit(f"osc_loop: ngspice failed\n{result.stdout[-3000:]}{result.stderr[-3000:]}")
+    spice.run(work, "ports.sp", deck(code, start, stop, points), ["op.txt"] + [f"port{index}.txt" for index in range(len(PORTS))])
     operating = np.loadtxt(work / "op.txt", ndmin=2)[0]
     columns = [np.loadtxt(work / f"port{index}.txt", ndmin=2) for index in range(len(PORTS))]
     frequency = columns[0][:, 0]
@@ -260,4 +248,7 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except spice.SpiceError as error:
+        sys.exit(f"osc_loop: {error}")

@@ -6,7 +6,6 @@ noise factor and the open loop's phase slope, never a simulated spectrum.
 """
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -14,7 +13,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from latos import measure, rawfile  # noqa: E402
+from latos import measure, rawfile, spice  # noqa: E402
+from latos.spice import signoff_files  # noqa: E402
 from latos.model import BOLTZMANN, leeson_dbc, leeson_loaded  # noqa: E402
 from osc_loop import offchip  # noqa: E402
 
@@ -33,13 +33,6 @@ RPPD_CHECK = "w=0.5u l=110u"      # the feedback resistor's geometry
 
 def fail(message):
     sys.exit(f"phase_noise: {message}")
-
-
-def signoff_files():
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
-    if missing := [name for name in names if not os.environ.get(name)]:
-        fail(f"{', '.join(missing)} not set; run it as signoff's phase_noise bench")
-    return [Path(os.environ[name]) for name in names]
 
 
 def temperature():
@@ -77,21 +70,14 @@ def circuit(parts, kick_ma=0.0, series_ac=0):
 
 
 def run(name, text):
-    """Write a deck into $SIGNOFF_DIR and start ngspice on it."""
+    """Start ngspice on a deck in $SIGNOFF_DIR."""
     _, _, work = signoff_files()
-    (work / name).write_text(text)
-    return subprocess.Popen(["ngspice", "-b", name], cwd=work, stdout=subprocess.PIPE,
-                            stderr=subprocess.STDOUT, text=True)
+    return spice.start(work, name, text)
 
 
 def finish(process, name, outputs):
     _, _, work = signoff_files()
-    log, _ = process.communicate()
-    (work / f"{Path(name).stem}.log").write_text(log)
-    missing = [out for out in outputs if not (work / out).exists()]
-    if process.returncode != 0 or missing or re.search(r"(?mi)^\s*error", log):
-        fail(f"ngspice failed on {name} (missing {missing})\n{log[-3000:]}")
-    return log
+    return spice.finish(process, work, name, outputs)
 
 
 def tran_deck(parts, kick_ma, stem):
@@ -421,4 +407,7 @@ def figures_from(parts, kelvin, tran):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except spice.SpiceError as error:
+        fail(str(error))

@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
 """Q of the FBAR model from its ring-down under trapezoidal integration at 10 ps steps."""
 import math
-import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -11,6 +9,8 @@ import numpy as np
 from osc_loop import offchip
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from latos import spice  # noqa: E402
 SKIP_NS = 5.0
 
 
@@ -36,17 +36,9 @@ def deck(header, netlist):
 
 
 def ring():
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
-    if missing := [name for name in names if not os.environ.get(name)]:
-        sys.exit(f"ringdown_q: {', '.join(missing)} not set; run it as signoff's ringdown bench")
-    work = Path(os.environ["SIGNOFF_DIR"])
-    table = work / "ringdown.txt"
-    table.unlink(missing_ok=True)
-    (work / "ringdown.sp").write_text(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]))
-    result = subprocess.run(["ngspice", "-b", "ringdown.sp"], cwd=work, capture_output=True, text=True)
-    if result.returncode != 0 or not table.exists():
-        sys.exit(f"ringdown_q: ngspice failed\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
-    data = np.loadtxt(table, ndmin=2)
+    header, netlist, work = spice.signoff_files()
+    spice.run(work, "ringdown.sp", deck(header, netlist), ["ringdown.txt"])
+    data = np.loadtxt(work / "ringdown.txt", ndmin=2)
     if data.shape[1] < 2 or len(data) < 100:
         sys.exit("ringdown_q: the ring-down has too few points")
     return data[:, 0], data[:, 1]
@@ -97,4 +89,7 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except spice.SpiceError as error:
+        sys.exit(f"ringdown_q: {error}")

@@ -9,6 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import osc_loop  # noqa: E402
 import ringdown_q  # noqa: E402
+from latos.spice import SpiceError  # noqa: E402
 
 PARTS = {"fbar.rx": 1.15, "fbar.lx": 77.2e-9, "fbar.cx": 55.1e-15, "fbar.cp": 1.23e-12, "bondwire.l1": 0.3e-9}
 
@@ -50,13 +51,13 @@ def test_ringdown_fails_when_ngspice_writes_nothing(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setattr(subprocess, "run", lambda *a, **k: subprocess.CompletedProcess(a, 0, "", ""))
-    with pytest.raises(SystemExit):
+    with pytest.raises(SpiceError):
         ringdown_q.ring()
 
 
 def test_ringdown_without_signoff_files_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
-    with pytest.raises(SystemExit, match="SIGNOFF_HEADER"):
+    with pytest.raises(SpiceError, match="SIGNOFF_HEADER"):
         ringdown_q.ring()
 
 
@@ -157,11 +158,11 @@ def test_admittances_fail_when_ngspice_writes_nothing(monkeypatch, tmp_path):
         monkeypatch.setenv(name, str(tmp_path / f"{name.lower()}.spice"))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setattr(subprocess, "run", lambda *a, **k: subprocess.CompletedProcess(a, 0, "", ""))
-    with pytest.raises(SystemExit):
+    with pytest.raises(SpiceError):
         osc_loop.admittances(8)
 
 
 def test_admittances_without_signoff_files_fail(monkeypatch):
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
-    with pytest.raises(SystemExit, match="SIGNOFF_NETLIST"):
+    with pytest.raises(SpiceError, match="SIGNOFF_NETLIST"):
         osc_loop.admittances(8)
