@@ -7,23 +7,37 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from latos import measure, rawfile  # noqa: E402
+from latos import measure, model, rawfile  # noqa: E402
 
 # timing of benches/decide.sp
 CARRIER = 2.4718e9
 STEPS = 10
-FIRST_START = 140e-9
+FIRST_START = 300e-9
 STEP_TIME = 100e-9
 HELD = 49.5e-9
 FIRST_DECISION = 79.5e-9
 SEEN_SWAPPED = 89.5e-9
 SECOND_DECISION = 99.5e-9
+# the envelope is averaged over five carrier periods, which at 40 ps steps keeps the error of
+# a window cut off between two points small against the ripple
 ENV_EARLY = 40e-9
-ENV_LATE = 94e-9
+ENV_LATE = 93e-9
+ENV_PERIODS = 5
 # the tank is read over 40 ns at the same phase of the 100 ns step before and after each change
 TANK_WINDOW = (55e-9, 95e-9)
+HARMONICS = 3
 
 NODES = ["time", "v(tank)", "v(env)", "v(holda)", "v(holdb)", "v(xcmp.inp)", "v(xcmp.inn)", "v(dec)"]
+
+
+def tank_amplitude(time, tank, start):
+    """Half the tank's peak-to-peak swing, from its harmonics fitted over the step's window.
+
+    The 40 ps time points land anywhere on the 405 ps carrier, so the highest sample can
+    sit 5% below the crest, while the fitted waveform has no such error.
+    """
+    phasors = measure.harmonic_phasors(time, tank, start + TANK_WINDOW[0], start + TANK_WINDOW[1], CARRIER, HARMONICS)
+    return model.amplitude(phasors)
 
 
 def ladder_rises(step):
@@ -48,9 +62,8 @@ def main():
     steps, right, held, swapped, settle = [], [], [], [], []
     for step in range(1, STEPS + 1):
         start = FIRST_START + STEP_TIME * (step - 1)
-        before = measure.peak_amplitude(time, wave["v(tank)"], start - STEP_TIME + TANK_WINDOW[0],
-                                        start - STEP_TIME + TANK_WINDOW[1])
-        after = measure.peak_amplitude(time, wave["v(tank)"], start + TANK_WINDOW[0], start + TANK_WINDOW[1])
+        before = tank_amplitude(time, wave["v(tank)"], start - STEP_TIME)
+        after = tank_amplitude(time, wave["v(tank)"], start)
         change = after - before
         rising = ladder_rises(step)
         if (change > 0) != rising:
@@ -66,8 +79,8 @@ def main():
 
         difference = measure.value_at(time, held_wave, start + HELD)
         seen = -measure.value_at(time, gate_wave, start + SEEN_SWAPPED)
-        early = measure.average(time, wave["v(env)"], start + ENV_EARLY, start + ENV_EARLY + period)
-        late = measure.average(time, wave["v(env)"], start + ENV_LATE, start + ENV_LATE + period)
+        early = measure.average(time, wave["v(env)"], start + ENV_EARLY, start + ENV_EARLY + ENV_PERIODS * period)
+        late = measure.average(time, wave["v(env)"], start + ENV_LATE, start + ENV_LATE + ENV_PERIODS * period)
 
         steps.append(change)
         right.append(ok)
