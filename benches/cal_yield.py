@@ -8,7 +8,7 @@ import numpy as np
 
 import decision_stats
 import model_blocks as blocks
-from model_blocks import measure, model
+from model_blocks import measure, model, spice
 
 DRAWS = 1000
 SEED = 20261
@@ -18,6 +18,14 @@ LOSS_LIMIT = 0.03
 # CPU, so CI measures three; make offset-corners records all 30 at each corner.
 OFFSET_SEEDS = range(1, 4)
 PARALLEL_RUNS = 5
+
+
+def tank_and_gain(swing, buffer, admittance_off, admittance_on):
+    """The tank after calibration (detector off) and during the climb (on), and the detector's gain at the best code."""
+    after = blocks.model_tank(swing.result(), False, buffer.result(), admittance_off.result())
+    during = blocks.model_tank(swing.result(), True, buffer.result(), admittance_on.result())
+    best_code, _ = measure.best_of(after["amplitudes"])
+    return after, during, blocks.detector_gain(during["phasors"][best_code])
 
 
 def main():
@@ -33,15 +41,14 @@ def main():
         admittance_on = pool.submit(blocks.tank_admittances, True)
         noise_run = pool.submit(decision_stats.noise, header, cells, work)
         offset_runs = [pool.submit(decision_stats.offset_figures, header, cells, work, seed) for seed in OFFSET_SEEDS]
+        tank = pool.submit(tank_and_gain, swing, buffer, admittance_off, admittance_on)
         measured = [run.result() for run in offset_runs]
         noise = noise_run.result()
-        after = blocks.model_tank(swing.result(), False, buffer.result(), admittance_off.result())
-        during = blocks.model_tank(swing.result(), True, buffer.result(), admittance_on.result())
+        after, during, gain = tank.result()
 
     # tank: amplitudes after calibration (detector off), envelopes during the climb (on)
     amplitudes = after["amplitudes"]
     best_code, best = measure.best_of(amplitudes)
-    gain = blocks.detector_gain(during["phasors"][best_code])
     envelopes = np.asarray([model.envelope(phasors, gain) for phasors in during["phasors"]])
     envelope_code, _ = measure.best_of(envelopes)
 
@@ -91,5 +98,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (blocks.BlockError, decision_stats.DecisionStatsError, measure.MeasureError, ValueError) as error:
+    except (spice.SpiceError, measure.MeasureError, ValueError) as error:
         sys.exit(f"cal_yield: {error}")

@@ -4,17 +4,21 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from latos import measure, rawfile  # noqa: E402
 
-CLOCK = 20e-9
-# timing of benches/calibrate.sp: worst-case done is at 2.25 us
-MANUAL_START = 2.32e-6
+# timing of benches/calibrate.sp: the timer counts 1 V a microsecond from done, manual mode
+# follows 170 ns after done and the fixed codes start at 175 ns, one every 15 ns
+TIMER_COUNT = 0.175
 CODE_TIME = 15e-9
 SETTLE = 9e-9
-CAL_WINDOW = (2.265e-6, 2.31e-6)
+CAL_WINDOW = (120e-9, 165e-9)
+
+
+def pins_code(time, bits, at, half):
+    """Code on the four code pins at one instant."""
+    return sum((1 << bit) for bit in range(4) if measure.value_at(time, bits[bit], at) > half)
 
 
 def main():
@@ -26,21 +30,24 @@ def main():
 
     start = measure.first_crossing(time, wave["v(xdut.track_a)"], half, rising=False)
     done = measure.first_crossing(time, wave["v(done)"], half, rising=True)
-    if done > CAL_WINDOW[0]:
-        raise SystemExit(f"calibrate: done at {done * 1e6:.3f} us, after the measuring window")
+    manual = measure.first_crossing(time, wave["v(timer)"], TIMER_COUNT, rising=True)
+    if measure.first_crossing(time, wave["v(man)"], half, rising=True) < done + CAL_WINDOW[1]:
+        raise SystemExit("calibrate: manual mode began inside the calibrated window")
 
     bits = [wave[f"v(code{bit})"] for bit in range(4)]
-    at = np.searchsorted(time, CAL_WINDOW[0])
-    code = sum((1 << bit) for bit in range(4) if bits[bit][at] > half)
+    cal_window = (done + CAL_WINDOW[0], done + CAL_WINDOW[1])
+    code = pins_code(time, bits, cal_window[0], half)
 
-    amplitude = measure.peak_amplitude(time, wave["v(tank)"], *CAL_WINDOW)
+    amplitude = measure.peak_amplitude(time, wave["v(tank)"], *cal_window)
     supply = wave["i(vosc)"] + wave["i(vbuf)"]
-    _, current = measure.window(time, supply, *CAL_WINDOW)
+    _, current = measure.window(time, supply, *cal_window)
     power = -current.mean() * vdd
 
     fixed = []
     for step in range(16):
-        begin = MANUAL_START + step * CODE_TIME + SETTLE
+        begin = manual + step * CODE_TIME + SETTLE
+        if pins_code(time, bits, begin, half) != step:
+            raise SystemExit(f"calibrate: the code pins do not read {step} in its fixed-code window")
         fixed.append(measure.peak_amplitude(time, wave["v(tank)"], begin, begin + CODE_TIME - SETTLE - 1e-9))
     best_code, best = measure.best_of(fixed)
 

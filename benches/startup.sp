@@ -30,7 +30,7 @@ XBUF osc tank en ibias vdd_buf 0 tuned_buffer
 XCOIL tank vdd_buf tank_coil
 XPA tank vdd_buf pa_input
 
-.tran 10p 2.5u 0 10p
+.tran 10p 1.3u 0 10p
 
 .control
 save v(osc) @r.xres.rx[i] i(vosc) v(vdd_osc)

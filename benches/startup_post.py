@@ -12,8 +12,10 @@ from latos import measure, rawfile  # noqa: E402
 # timing of benches/startup.sp
 ENABLE = 50e-9
 CHECK = ENABLE + 1e-6
-FINAL = [(2.4e-6 + 20e-9 * index, 2.42e-6 + 20e-9 * index) for index in range(5)]
-CARRIER = (2.2e-6, 2.5e-6)
+# The swing reads within 0.01% of its value at 2.4 us from 1.2 us on at every corner, so the
+# final value is read from 1.2 us.
+FINAL = [(1.2e-6 + 20e-9 * index, 1.22e-6 + 20e-9 * index) for index in range(5)]
+CARRIER = (1.1e-6, 1.3e-6)
 
 
 def main():
