@@ -184,3 +184,63 @@ Findings
        pending list.
      - The project's row ``detector_target`` (``sweep.env_code_error``, envelope's best code
        against the amplitude's, detector on, at every corner), and ``cal_loss``.
+
+Review of the swing-following detector
+--------------------------------------
+
+The change in ``doc/notes/detector-swing-change.md`` (a PMOS follower on the negative peak, each
+hold sampling env minus envn on its bottom plate and returned to a shared ``vref``) was reviewed
+before any of it was built, by a reviewer who had no part in it. The reviewer worked from the
+specification, the plan, the change, the six circuits, the logic and the recorded crossing runs,
+by hand and with a small linear model of the detector node, the hold RC and the climb's sequence,
+checked against the recorded ``env_settle_mv`` of the present circuit (0.73 against 0.80 mV at
+slow_cold with fast passives, 0.28 against 0.21 mV at fast_hot at low supply). No circuit was
+simulated. Numbering continues the project's table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - 19
+     - The hold between env and envn counts twice when the two peaks move apart, so each node
+       carries 1.35 + 2 x 2.5 = 6.35 pF: at tt the settling time constant is 10.7 ns against the
+       plan's 7 ns. A bottom switch drawn like the top one adds about 3.3 kOhm at slow_cold, and
+       the slowest constant there becomes 25.8 ns against 13.8 ns today. At slow_cold with the
+       peak at code 6.6, hold B tracks code 7 from its code-9 value for 40 ns and reads it 4.3 mV
+       above code 8 against a true 10.7 mV (8.75 mV today). With the measured offset the window
+       is about 4.4 mV at the tank, the compare splits, and the code freezes at 8, 3.1% down.
+     - serious
+     - Both bleeds near 40 uA, and a bottom switch of about 0.4 kOhm at slow_cold, sized for it or
+       with envn placed at 0.8 V or above where one wide PMOS switches it. The reviewer's model
+       then gives 14.4 ns, code 7 reads 8.6 mV above code 8, and the worst loss is 1.7%. The
+       bottom switch's injection and dummy must then be checked against the 0.3 mV pedestal line.
+       Not built.
+     - ``decide`` at slow_cold with a step whose held sample sits two codes away (9 to 7), printing
+       the held difference at 40 ns against its settled value; ``sweep``'s ``env_settle`` taken on
+       the held difference; ``calibrate`` at slow_cold with the peak near 6.6; ``cal_loss``.
+   * - 20
+     - With the bottom plate on ``vref`` (0.495 V at 1.08 V), a hold whose top starts near 0 V
+       swings about 0.6 V through 7 kOhm and 2.5 pF (17.5 ns) at slow_cold, so the 80 ns precharge
+       leaves hold A's code-8 sample 6.2 mV short, 4.0 to 4.3 mV at the tank. Code 9 and code 7
+       are both compared against it and read high, and with the window the total reaches 7.6 to
+       8.7 mV against 7.5 mV.
+     - major
+     - The lower switch resistance of case 19 (about 4 kOhm in all, 10 ns, a 0.25 mV shortfall), or
+       idle holds parked near their working voltage. Not built.
+     - ``decide`` at slow_cold starting from holds at 0 V, printing the first held difference
+       against its settled value; ``calibrate`` at slow_cold with the peak near 8.3.
+
+Checked and found sound by the reviewer: the second harmonic cancels to 0.01 to 0.03 codes of
+lean (4 B^2 sin^2 p / A), the uncancelled third harmonic at tt leans 0.10 codes and a gain
+mismatch of 0.78 against 0.65 between the two followers 0.05 codes, against 0.55 to 0.65 codes
+today; ``vref`` is common to both holds at the compare, and crossbar sharing and kickback move it
+equally from both sides; the ripple of env minus envn (6 mV at 2f) is under 0.1 mV behind an RC
+of 3 ns; the PMOS gate adds 45 to 60 fF at the tank, 1.6 to 2.1 codes, so the lowest best code
+moves from 6 to 4, inside 1 to 14; the three switch phases end within a nanosecond, 10 ns before
+the crossbar closes. The PMOS replica's level, the PMOS follower's power-down state and the
+``vref`` divider were not given in the change, so they were not reviewed.
