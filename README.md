@@ -30,7 +30,7 @@ The tank therefore lands on the carrier whatever the corner or the wiring adds.
 The buffer, its bank and the envelope detector are drawn (`layout/core.py`), pass DRC and LVS, and
 every bench of the whole circuit simulates them from their extraction. The oscillator, the
 track-and-holds, the comparator and the bias stay schematics. The figures below come from one
-`.ci/run` of commit db1875c in a clean clone (2026-12-21, 2302 s on 8 cores). The typical corner
+`.ci/run` of commit b90af8b in a clean clone (2026-12-21, 1692 s on 8 cores). The typical corner
 (tt) is 1.2 V and 27 C, slow_cold is ss at 1.08 V and 0 C with worst-case passives, and fast_hot
 is ff at 1.32 V and 70 C with best-case passives. The datasheet, `doc/datasheet.md`, gives every
 row at each corner with its source, the pins, the operating conditions, the decision's offset and
@@ -38,8 +38,8 @@ noise, the phase noise, the flow and the plots.
 
 | Row | Figure | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| `main` | PA-input amplitude after calibration, whole circuit (extracted core) | at least 250 mV | 388.7 mV | 311.2 mV | 381.8 mV |
-| `cal_loss` | calibrated amplitude below the best fixed code | at most 3 % | 0.03 % | 0.03 % | 2.18 % |
+| `main` | PA-input amplitude after calibration, whole circuit (extracted core) | at least 250 mV | 388.5 mV | 310.8 mV | 381.7 mV |
+| `cal_loss` | calibrated amplitude below the best fixed code | at most 3 % | 0.11 % | 0.17 % | 2.28 % |
 | `cal_time` | code frozen after calibration start | at most 1.2 us | 0.32 us | 0.42 us | 0.32 us |
 | `power` | oscillator and buffer power after calibration | at most 2.5 mW | 1.40 mW | | |
 | `decision` | resolved amplitude step, worst of 30 mismatch samples | at most 7.5 mV | 6.03 mV | | |
@@ -51,11 +51,12 @@ noise, the phase noise, the flow and the plots.
 
 `signoff run signoff/core.toml` ends in SIGNOFF PASS and `signoff run signoff/latos.toml` in
 SIGNOFF OPEN, with only `detector_target` open. The drawn core's planted layout fault and the
-whole circuit's two planted faults (a circuit slip and a logic slip) are caught. What the circuit
+whole circuit's three planted faults (a slip in the oscillator, one in the bank's netlist that
+moves the model's `cal_yield`, and one in the logic) are caught. What the circuit
 still misses stands in `signoff/pending`. The corner crossings and the decision's offset over 30
 mismatch samples at each corner are recorded in `runs/` (`make crossings`, `make cal-crossing`,
-`make offset-corners`). CI took 38 minutes, over its 30-minute
-aim (`doc/notes/ci-runtime-model-benches.md`), and one `calibrate` corner alone takes about 22
+`make offset-corners`). CI took 28 minutes against its 30-minute aim
+(`doc/notes/ci-runtime-model-benches.md`), and one `calibrate` corner alone takes about 19
 minutes on one core of the loaded machine, so that bench has a 60-minute time-out.
 
 ![Fixed-code sweep and calibrated code at the three corners](doc/plots/calibration.png)

@@ -23,3 +23,25 @@ rows, so the model rows and decide's nominal corners run at the tail, behind the
 next steps are to run cal_yield's blocks one after another again and to cut the CPU of decide
 and calibrate, which hold three quarters of the run.
 
+
+The clean-clone CI run of b90af8b took 1692 s: the whole circuit's rows 1397 s and its three
+faults 273 s, with the drawn core's run inside that time. Five changes cut the CPU of the long
+benches:
+
+| Bench | Change | Run, per corner or sample |
+|---|---|---|
+| `decide` | 40 ps steps instead of 20 ps, the tank read from its fitted harmonics; the run grew by 160 ns for the settled first sample (`doc/notes/decide-first-sample.md`) | about 165 s to 75 to 146 s |
+| `calibrate` | manual mode follows `done` by 170 ns and the run stops after the last fixed code, instead of waiting to 2.32 us for the worst case | 1357 s to 1025 to 1145 s, the most at slow_cold, where done comes last |
+| `startup` | the final swing read from 1.2 us, where it is within 0.01% of its value at 2.4 us at every corner, so the run ends at 1.3 us instead of 2.5 us | 314 to 361 s to 180 to 196 s |
+| `sweep` | the detector-on pass starts at 1.0 us instead of 1.2 us | 945 to 1031 s to 836 to 888 s |
+| `cal_yield` | the detector's gain run starts beside the offset runs instead of after them | 263 to 277 s to 227 to 229 s |
+
+The rows read as before within a few hundredths, except `cal_loss` and `main`. The calibrated
+amplitude is now read 120 to 165 ns after `done`, while the oscillator still recovers the last
+tenth of a percent of the dip that the detector's power-down causes, so `cal_loss` reads 0.08 to
+0.15 points higher (0.11, 0.17 and 2.28% against 0.03, 0.03 and 2.18%) and `main` 0.2 to 0.4 mV
+lower. The reading errs on the side of the limit.
+
+The three latos faults run side by side, and the bank fault's `cal_yield` at three corners sets
+their 273 s. The margin to 30 minutes is about 6%, less than the 15 to 20% by which the speed of
+this machine has varied between runs.
