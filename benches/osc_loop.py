@@ -23,12 +23,13 @@ def trim_sources(code):
 
 
 def osc_load():
-    """The oscillator's load: the tuned buffer with its tank coil and the PA input."""
+    """The oscillator's load as the top level wires it: the tuned buffer with its tank coil and the PA input."""
     return [
         "Vbuf vdd_buf 0 {vdd}",
         "Xbuffer osc tank en ibias vdd_buf 0 tuned_buffer",
         "Xcoil tank vdd_buf tank_coil",
         "Xpa tank vdd_buf pa_input",
+        "XCWosc osc 0 cparasitic c=10f",
     ]
 
 

@@ -16,7 +16,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from latos import measure, rawfile, spice  # noqa: E402
 from latos.spice import signoff_files  # noqa: E402
 from latos.model import BOLTZMANN, leeson_dbc, leeson_loaded  # noqa: E402
-from osc_loop import offchip  # noqa: E402
+from osc_loop import offchip, osc_load  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 TRIM = 8                          # mid-range code, where calibration lands the tank
@@ -54,9 +54,7 @@ def circuit(parts, kick_ma=0.0, series_ac=0):
              "Vdd vdd 0 {vdd}", "Iref 0 ibias 10u", "Xbias ibias 0 bias_ref", "Ven en 0 {vdd}"]
     lines += [f"Vtrim{bit} trim{bit} 0 {{vdd*{(TRIM >> bit) & 1}}}" for bit in range(4)]
     lines += ["Xosc xi xo osc en ibias trim3 trim2 trim1 trim0 vdd 0 pierce_osc",
-              "Xpadi xi 0 pad", "Xpado xo 0 pad",
-              "Vbuf vdd_buf 0 {vdd}", "Xbuffer osc tank en ibias vdd_buf 0 tuned_buffer",
-              "Xcoil tank vdd_buf tank_coil", "Xpa tank vdd_buf pa_input",
+              "Xpadi xi 0 pad", "Xpado xo 0 pad", *osc_load(),
               "Xbondi xi ra bondwire", "Xbondo rb xo bondwire",
               f"Cp ra rb {parts['fbar.cp']:.6g}",
               f"Rx ra m1 {parts['fbar.rx']:.6g}",

@@ -25,10 +25,11 @@ XBONDI xi ra bondwire
 XRES ra rb fbar
 XBONDO rb xo bondwire
 
-* load: buffer, tank coil and PA input
+* load: buffer, tank coil and PA input, and the top level's wire on osc
 XBUF osc tank en ibias vdd_buf 0 tuned_buffer
 XCOIL tank vdd_buf tank_coil
 XPA tank vdd_buf pa_input
+XCWosc osc 0 cparasitic c=10f
 
 .tran 10p 1.3u 0 10p
 

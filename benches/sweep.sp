@@ -58,14 +58,16 @@ XD1 b1 i1 vdd_dig 0 sg13g2_buf_1
 XD2 b2 i2 vdd_dig 0 sg13g2_buf_1
 XD3 b3 i3 vdd_dig 0 sg13g2_buf_1
 
-* buffer, bank and off-chip tank
+* buffer, bank and off-chip tank, with the top level's wire on osc
 XBUF osc tank en ibias vdd_buf 0 tuned_buffer
 XBANK tank b3 b2 b1 b0 vdd_buf 0 cap_bank
 XCOIL tank vdd_buf tank_coil
 XPA tank vdd_buf pa_input
+XCWosc osc 0 cparasitic c=10f
 
-* detector with one track-and-hold as its load
+* detector with one track-and-hold and the wire on env as its load
 XDET tank env on ibias vdd_cal 0 env_detector
+XCWenv env 0 cparasitic c=15f
 XTH env vhold on vdd_cal 0 track_hold
 
 .tran 10p {tsecond + 16*dwell_off} 0 10p
