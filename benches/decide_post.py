@@ -12,13 +12,13 @@ from latos import measure, model, rawfile  # noqa: E402
 # timing of benches/decide.sp
 CARRIER = 2.4718e9
 STEPS = 10
-FIRST_START = 300e-9
+FIRST_START = 260e-9
 STEP_TIME = 100e-9
 HELD = 49.5e-9
 FIRST_DECISION = 79.5e-9
 SEEN_SWAPPED = 89.5e-9
 SECOND_DECISION = 99.5e-9
-# the envelope is averaged over five carrier periods, which at 40 ps steps keeps the error of
+# the envelope is averaged over five carrier periods, which at 50 ps steps keeps the error of
 # a window cut off between two points small against the ripple
 ENV_EARLY = 40e-9
 ENV_LATE = 93e-9
@@ -33,8 +33,8 @@ NODES = ["time", "v(tank)", "v(env)", "v(holda)", "v(holdb)", "v(xcmp.inp)", "v(
 def tank_amplitude(time, tank, start):
     """Half the tank's peak-to-peak swing, from its harmonics fitted over the step's window.
 
-    The 40 ps time points land anywhere on the 405 ps carrier, so the highest sample can
-    sit 5% below the crest, while the fitted waveform has no such error.
+    The 50 ps time points land anywhere on the 405 ps carrier, so the highest sample can
+    sit 7% below the crest, while the fitted waveform has no such error.
     """
     phasors = measure.harmonic_phasors(time, tank, start + TANK_WINDOW[0], start + TANK_WINDOW[1], CARRIER, HARMONICS)
     return model.amplitude(phasors)

@@ -5,7 +5,7 @@
 * tracks, as during calibration. Both then power down, as after done, and from tsecond the codes
 * step again with the longer dwell_off, which leaves room for the frequency fit. The extra
 * dwell at code 0 lets the oscillator recover from the step from code 15.
-.param ton=1000n dwell_on=50n toff={ton + 16*dwell_on} dwell_off=75n tedge=0.2n tskew=50p
+.param ton=900n dwell_on=50n toff={ton + 16*dwell_on} dwell_off=60n tedge=0.2n tskew=50p
 .param tsecond={toff + dwell_off}
 
 * supplies

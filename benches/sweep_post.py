@@ -10,9 +10,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from latos import measure, rawfile  # noqa: E402
 
 # timing of benches/sweep.sp
-DETECTOR_ON = 1000e-9
+DETECTOR_ON = 900e-9
 DWELL_ON = 50e-9
-DWELL_OFF = 75e-9
+DWELL_OFF = 60e-9
 SECOND = DETECTOR_ON + 16 * DWELL_ON + DWELL_OFF
 CODES = 16
 

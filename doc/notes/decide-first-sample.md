@@ -16,13 +16,17 @@ track over the wait's last four clocks, so they connect to a settled envelope.
 
 ## Fix
 
-The carrier now runs alone for 200 ns with both holds idle. Both then track for 80 ns with
-straight high, A holds from 280 ns, the tank steps at 300 ns and B tracks on to 340 ns, which
-is the logic's own first step. At tt with nominal devices the first step holds -1.20 mV, and
-A's first sample reads 0.15 to 0.27 mV below its later samples of the same drive, close to the
-0.3 mV that the holds' connection costs in `calibrate` at tt.
+The carrier now runs alone for 160 ns with both holds idle, by which time the envelope is
+within 0.2 mV of its settled level. Both holds then track for 80 ns with straight high, A holds
+from 240 ns, the tank steps at 260 ns and B tracks on to 300 ns, which is the logic's own first
+step. At tt with nominal devices the first step holds -1.16 mV, and A's first sample reads 0.05
+to 0.23 mV below its later samples of the same drive, close to the 0.3 mV that the holds'
+connection costs in `calibrate` at tt.
 
-The run grew from 1140 to 1300 ns. To pay for it, the bench steps at 40 ps instead of 20 ps:
-the held differences of all ten steps moved by under 0.03 mV at tt. The tank is then read from
-its fitted harmonics, since at 40 ps the highest sample can sit 5% below the crest. At 60 ps the
-detector's one-period averages held only seven points, so 40 ps stays.
+The run grew from 1140 to 1260 ns. To pay for it, the bench steps at 50 ps instead of 20 ps. At
+40 ps the held differences of all ten steps moved by under 0.03 mV against 20 ps, and at 50 ps by
+under 0.08 mV against 40 ps, which is inside the 0.1 mV that two 40 ps runs differing only in
+their lead-in already showed, the default relative tolerance's share. The tank is read from its
+fitted harmonics, since at 50 ps the highest sample can sit 7% below the crest, and the
+envelope's settling from averages over five carrier periods, since one period holds too few
+points.
