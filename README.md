@@ -30,7 +30,7 @@ The tank therefore lands on the carrier whatever the corner or the wiring adds.
 The buffer, its bank and the envelope detector are drawn (`layout/core.py`), pass DRC and LVS, and
 every bench of the whole circuit simulates them from their extraction. The oscillator, the
 track-and-holds, the comparator and the bias stay schematics. The figures below come from one
-`.ci/run` of commit b90af8b in a clean clone (2026-12-21, 1692 s on 8 cores). The typical corner
+`.ci/run` of commit db8e772 in a clean clone (2026-12-21, 1646 s on 8 cores). The typical corner
 (tt) is 1.2 V and 27 C, slow_cold is ss at 1.08 V and 0 C with worst-case passives, and fast_hot
 is ff at 1.32 V and 70 C with best-case passives. The datasheet, `doc/datasheet.md`, gives every
 row at each corner with its source, the pins, the operating conditions, the decision's offset and
@@ -42,10 +42,10 @@ noise, the phase noise, the flow and the plots.
 | `cal_loss` | calibrated amplitude below the best fixed code | at most 3 % | 0.11 % | 0.17 % | 2.28 % |
 | `cal_time` | code frozen after calibration start | at most 1.2 us | 0.32 us | 0.42 us | 0.32 us |
 | `power` | oscillator and buffer power after calibration | at most 2.5 mW | 1.40 mW | | |
-| `decision` | resolved amplitude step, worst of 30 mismatch samples | at most 7.5 mV | 6.03 mV | | |
-| `phase_noise` | L(1 MHz), Leeson estimate from .noise (model) | at most -122 dBc/Hz | -151.3 | -151.5 | -150.2 |
+| `decision` | resolved amplitude step, worst of 30 mismatch samples | at most 7.5 mV | 6.02 mV | | |
+| `phase_noise` | L(1 MHz), Leeson estimate from .noise (model) | at most -122 dBc/Hz | -151.3 | -151.4 | -150.2 |
 | `cal_yield` | calibrations within 3% of the best code, 1000 draws (model) | at least 99 % | 100 % | 100 % | 99.6 % |
-| `model_agreement` | model against the extracted core, best-code amplitude | at most 10 % | 0.82 % | 0.78 % | 1.13 % |
+| `model_agreement` | model against the extracted core, best-code amplitude | at most 10 % | 0.80 % | 0.77 % | 1.13 % |
 | `flow_setup`, `flow_hold` | worst slack of `latos_cal` after the stock OpenROAD flow, slow and fast | at least 0 ns | 3.44 ns, 0.131 ns | | |
 | `detector_target` | envelope's best code off the amplitude's (project row) | 0 codes | 0 | 0 | 1, pending |
 
@@ -55,7 +55,7 @@ whole circuit's three planted faults (a slip in the oscillator, one in the bank'
 moves the model's `cal_yield`, and one in the logic) are caught. What the circuit
 still misses stands in `signoff/pending`. The corner crossings and the decision's offset over 30
 mismatch samples at each corner are recorded in `runs/` (`make crossings`, `make cal-crossing`,
-`make offset-corners`). CI took 28 minutes against its 30-minute aim
+`make offset-corners`). CI took 27 minutes against its 30-minute aim
 (`doc/notes/ci-runtime-model-benches.md`), and one `calibrate` corner alone takes about 19
 minutes on one core of the loaded machine, so that bench has a 60-minute time-out.
 

@@ -43,5 +43,20 @@ tenth of a percent of the dip that the detector's power-down causes, so `cal_los
 lower. The reading errs on the side of the limit.
 
 The three latos faults run side by side, and the bank fault's `cal_yield` at three corners sets
-their 273 s. The margin to 30 minutes is about 6%, less than the 15 to 20% by which the speed of
-this machine has varied between runs.
+their 273 s.
+
+That margin did not hold. The next clean-clone run, of 8f775ab, took 1965 s, with every bench 10
+to 18% slower than in the run of b90af8b, `calibrate`'s deck unchanged among them, so the machine
+itself was slower. Two more cuts went in:
+
+| Bench | Change |
+|---|---|
+| `decide` | 50 ps steps, and the carrier runs alone for 160 ns instead of 200 ns, by which time the envelope is within 0.2 mV of its settled level; the run is 1260 ns |
+| `sweep` | the detector-on pass starts at 0.9 us, where the swing is within 0.02% of its value at 1.2 us at slow_cold, and each code of the detector-off pass lasts 60 ns instead of 75 ns, which leaves 33 ns for the tone fit and 18 ns for the amplitude |
+
+With the machine still in its slower state (`calibrate` 3635 slot-seconds against 3195 in the run
+of b90af8b), the clean-clone run of db8e772 took 1646 s: the whole circuit's rows 1401 s and
+its faults 224 s. The shorter tone window reads the stretch row `freq_pull` higher, 4.56, 3.07
+and 5.04 ppm against 3.01, 2.10 and 3.43 ppm, because the oscillator is still settling from each
+code's pull when the window ends. The other rows read as in the run of 8f775ab within a few
+hundredths of their units.

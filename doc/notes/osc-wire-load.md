@@ -15,6 +15,8 @@ about 1.5% of tank swing. The bank at code 7 on the tank moved the swing by only
 ## Fix
 
 The oscillator's load in `benches/osc_loop.py` (`osc_load`, which the phase-noise and model
-benches now share) and the decks of `startup` and `sweep` carry the top level's wire loads. The
-swing at `osc` reads 1.0% lower at every corner, the bondwire mode stays damped up to 32.3 mS at
-fast_hot, and `model_agreement` is unchanged (0.80, 0.77 and 1.13%).
+benches now share) and the decks of `startup` and `sweep` carry the top level's wire loads. In the
+clean-clone CI run of db8e772 the swing at `osc` reads 1.0% lower at every corner (344.9, 311.5
+and 341.6 mV), the bondwire mode stays damped up to 32.3 mS at fast_hot, `model_agreement` is
+0.80, 0.77 and 1.13%, and `sweep` reads 0.9, 1.5 and 0.6% above `calibrate`'s fixed codes at tt,
+slow_cold and fast_hot. What remains of the difference has not been traced.
