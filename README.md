@@ -30,7 +30,7 @@ The tank therefore lands on the carrier whatever the corner or the wiring adds.
 The buffer, its bank and the envelope detector are drawn (`layout/core.py`), pass DRC and LVS, and
 every bench of the whole circuit simulates them from their extraction. The oscillator, the
 track-and-holds, the comparator and the bias stay schematics. The figures below come from one
-`.ci/run` of commit db8e772 in a clean clone (2026-12-21, 1646 s on 8 cores). The typical corner
+`.ci/run` of commit dc2cc3b in a clean clone (2026-12-21, 1748 s on 8 cores). The typical corner
 (tt) is 1.2 V and 27 C, slow_cold is ss at 1.08 V and 0 C with worst-case passives, and fast_hot
 is ff at 1.32 V and 70 C with best-case passives. The datasheet, `doc/datasheet.md`, gives every
 row at each corner with its source, the pins, the operating conditions, the decision's offset and
@@ -55,7 +55,7 @@ whole circuit's three planted faults (a slip in the oscillator, one in the bank'
 moves the model's `cal_yield`, and one in the logic) are caught. What the circuit
 still misses stands in `signoff/pending`. The corner crossings and the decision's offset over 30
 mismatch samples at each corner are recorded in `runs/` (`make crossings`, `make cal-crossing`,
-`make offset-corners`). CI took 27 minutes against its 30-minute aim
+`make offset-corners`). CI took 29 minutes against its 30-minute aim
 (`doc/notes/ci-runtime-model-benches.md`), and one `calibrate` corner alone takes about 19
 minutes on one core of the loaded machine, so that bench has a 60-minute time-out.
 

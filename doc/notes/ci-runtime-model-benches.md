@@ -60,3 +60,11 @@ its faults 224 s. The shorter tone window reads the stretch row `freq_pull` high
 and 5.04 ppm against 3.01, 2.10 and 3.43 ppm, because the oscillator is still settling from each
 code's pull when the window ends. The other rows read as in the run of 8f775ab within a few
 hundredths of their units.
+
+The final clean-clone run of this round, of dc2cc3b, took 1748 s on a machine slower again
+(`calibrate` 3836 slot-seconds): rows 1440 s and faults 287 s, with every simulated figure as in
+the run of db8e772 (the logic testbench, on its regenerated tank, ran 2263 calibrations). CI meets its 30-minute aim in both runs, by 3 to 9%, which is less than the 15 to 20% by
+which the machine's speed has varied. A further cut would have to come from `calibrate` (a third
+of the CPU) or from `decide`'s 30 samples, and the first simulates the whole circuit from
+enable, which the specification asks for.
+
