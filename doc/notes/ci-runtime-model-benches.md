@@ -63,8 +63,9 @@ hundredths of their units.
 
 The final clean-clone run of this round, of dc2cc3b, took 1748 s on a machine slower again
 (`calibrate` 3836 slot-seconds): rows 1440 s and faults 287 s, with every simulated figure as in
-the run of db8e772 (the logic testbench, on its regenerated tank, ran 2263 calibrations). CI meets its 30-minute aim in both runs, by 3 to 9%, which is less than the 15 to 20% by
-which the machine's speed has varied. A further cut would have to come from `calibrate` (a third
-of the CPU) or from `decide`'s 30 samples, and the first simulates the whole circuit from
-enable, which the specification asks for.
-
+the run of db8e772 (the logic testbench, on its regenerated tank, ran 2263 calibrations). A run of
+ff4acd4, which changed only documents, took 1786 s. CI meets its 30-minute aim in these runs by
+1 to 9%, less than the 15 to 20% by which the machine's speed has varied, so a slower day can
+take it over. A further cut would have to come from `calibrate` (a third of the CPU), which
+simulates the whole circuit from enable as the specification asks, or from `decide`'s 30
+samples, whose 50 ps steps already sit at the resolution that the default tolerance allows.
