@@ -56,9 +56,8 @@ moves the model's `cal_yield`, and one in the logic) are caught. What the circui
 still misses stands in `signoff/pending`. The corner crossings and the decision's offset over 30
 mismatch samples at each corner are recorded in `runs/` (`make crossings`, `make cal-crossing`,
 `make offset-corners`). CI took 29 minutes against its 30-minute aim, with little margin on a
-slow day
-(`doc/notes/ci-runtime-model-benches.md`), and one `calibrate` corner alone takes about 19
-minutes on one core of the loaded machine, so that bench has a 60-minute time-out.
+slow day (`doc/notes/ci-runtime-model-benches.md`), and one `calibrate` corner alone takes about
+19 minutes on one core of the loaded machine, so that bench has a 60-minute time-out.
 
 ![Fixed-code sweep and calibrated code at the three corners](doc/plots/calibration.png)
 
