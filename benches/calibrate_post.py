@@ -4,7 +4,6 @@ import os
 import sys
 from pathlib import Path
 
-
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from latos import measure, rawfile  # noqa: E402
 
