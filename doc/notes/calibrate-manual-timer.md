@@ -11,6 +11,7 @@ the post script stopped on its check that the code pins read 1 in the second fix
 
 ## Fix
 
-The timer's current is switched by the larger of `done` and 60 times its own voltage, so once it
-passes 10 ns it keeps itself running whatever `done` does. The post script still checks the code
+The timer's current is switched by the larger of `done` and 100 vdd/2 times its own voltage, which
+reaches the switching level at 10 ns, so from then on the timer keeps itself running whatever
+`done` does. The post script still checks the code
 pins in every fixed-code window, and that `man` rises only after the calibrated window ends.
