@@ -26,6 +26,9 @@ direction in which each follower is strong (the NMOS follower sources, the PMOS 
 the precharge no longer depends on the bleeds. With the bottom switch of review case 19 (about
 4 kOhm in all, 10 ns) the 80 ns precharge leaves about 0.25 mV of the 1.3 V step.
 
+The clamp serves the present detector as well, whose holds return to vss: they start at vss,
+below the envelope, and the NMOS follower charges them quickly.
+
 Cost per hold: one inverter and one small NMOS. The clamp is off through the whole calibration.
 Its off leakage (gate at 0 V, drain at 0.6 to 1.2 V) and its gate overlap on `vhold` are matched
 between the two holds.
