@@ -8,15 +8,26 @@ CORNER ?= tt
 BUILD := build
 RTL_OUT := $(BUILD)/rtl
 
-.PHONY: all gmid sizing rtl rtl-bench layout layout-plot calibrate startup sweep decide core-sweep test pytest signoff \
+.PHONY: all python-deps gmid sizing rtl rtl-bench layout layout-plot calibrate startup sweep decide core-sweep test pytest signoff \
         flow tank-model offset-corners ringdown osc-loop cal-60ff cal-peak84 crossings cal-crossing figures clean
 
-all: gmid rtl layout
+all: python-deps gmid rtl layout
+
+# The Python packages that the scripts import, installed once into both Pythons: python3 runs the
+# benches and tests, $(PYTHON_EXE) the layout script, which needs gdstk beside KLayout's module.
+PYTHON_DEPS := $(BUILD)/python-deps.stamp
+python-deps: $(PYTHON_DEPS)
+
+$(PYTHON_DEPS): requirements.txt
+	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
+	$(PYTHON_EXE) -m pip install --no-cache-dir -q "$$(grep '^gdstk' requirements.txt)"
+	mkdir -p $(BUILD)
+	touch $@
 
 # gm/ID tables from the kit's models
 gmid: $(BUILD)/gmid/sg13_lv_nmos_tt.csv
 
-$(BUILD)/gmid/sg13_lv_nmos_tt.csv: sizing/gmid.py
+$(BUILD)/gmid/sg13_lv_nmos_tt.csv: sizing/gmid.py | $(PYTHON_DEPS)
 	$(PYTHON) sizing/gmid.py --out $(BUILD)/gmid
 
 sizing: gmid
@@ -49,7 +60,7 @@ flow:
 	$(PYTHON) flow/latos_flow.py
 
 # drawn core: tuned_buffer, cap_bank and env_detector
-layout:
+layout: $(PYTHON_DEPS)
 	$(PYTHON_EXE) layout/core.py --out $(BUILD)/gds
 
 layout-plot: layout
@@ -123,7 +134,7 @@ cal-peak84: all
 	  --out build/signoff/cal-peak84 | tee runs/cal-peak84-$(CORNER).txt
 
 # tests: the measurement package, then signoff on every configuration
-pytest:
+pytest: $(PYTHON_DEPS)
 	$(PYTHON) -m pytest -q
 
 # The configurations run side by side, since the drawn core's few runs fit in the cores that

@@ -81,7 +81,7 @@ def offchip():
             inside = words[1].lower()
         elif words[0].lower() == ".ends":
             inside = None
-        elif inside in ("fbar", "bondwire"):
+        elif inside in ("fbar", "bondwire") and words[0][0].lower() in "rlc":
             values[f"{inside}.{words[0].lower()}"] = spice_number(words[3])
     needed = ["fbar.rx", "fbar.lx", "fbar.cx", "fbar.cp", "bondwire.l1"]
     if absent := [name for name in needed if name not in values]:

@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from latos import measure, rawfile  # noqa: E402
 
 # timing of benches/sweep.sp
-DETECTOR_ON = 900e-9
+DETECTOR_ON = 450e-9
 DWELL_ON = 50e-9
 DWELL_OFF = 60e-9
 SECOND = DETECTOR_ON + 16 * DWELL_ON + DWELL_OFF

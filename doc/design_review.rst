@@ -244,3 +244,71 @@ of 3 ns; the PMOS gate adds 45 to 60 fF at the tank, 1.6 to 2.1 codes, so the lo
 moves from 6 to 4, inside 1 to 14; the three switch phases end within a nanosecond, 10 ns before
 the crossbar closes. The PMOS replica's level, the PMOS follower's power-down state and the
 ``vref`` divider were not given in the change, so they were not reviewed.
+
+Review of the hold clear and the slice-biased bank
+--------------------------------------------------
+
+The change in ``doc/notes/hold-clear-bank-bias-change.md`` (each hold's top plate clamped to vss
+while the calibrator is idle, and every bank slice biased through its own resistor from a bit
+line that sits at vdd/2 while the bit is off and at 0 V while it is on) was reviewed before it was
+built, by a reviewer who had no part in it. The reviewer worked from the specification, the plan,
+the change, the circuits and the logic, by reading and arithmetic with the kit's MIM and rppd
+figures (1.5 fF/um2 and 40 aF/um, 260, 234 and 286 ohm a square, the rppd model's end
+capacitance). No circuit was simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - 31
+     - The last part of a follower's approach from below is small-signal at its bleed current, and
+       both holds track together, so the precharge's slowest time constant is
+       (2/g + Rsw/2) times twice the hold: 17.8 ns at slow_cold and 19.6 ns at ss, 1.08 V and
+       70 C with worst-case passives. From the clamped start the four-clock precharge leaves 4.1
+       and 5.7 mV of a 0.65 V step at the hold, and code 8's sample is held low, as in case 20.
+     - major
+     - The precharge grows to 12 clocks (240 ns, both holds tracking from wait clock 52), which
+       costs no calibration time and leaves microvolts.
+     - The project's row ``first_sample`` (holds started at vss and at the supply, every corner).
+   * - 32
+     - The change quotes env minus envn as 0.6 to 0.8 V and the clamp's drain at up to 1.2 V,
+       while the swing detector puts vref plus env minus envn near 0.65 V, so the step and the held
+       level disagree, and 1.3 V times e^-8 is 0.44 mV, not 0.25 mV.
+     - minor
+     - The step, the held level and the clamp's drain voltage are restated from the detector's
+       levels when the swing detector is built.
+     - ``first_sample``
+   * - 33
+     - Each drain now carries its own resistor's end capacitance (4.8 fF) beside its junctions
+       and wire, about 50 fF in all. The step per code is Cm^2/(Cm + Cx): 25.0 fF at tt, but 21.5
+       to 22.2 fF at fast_hot, x = 0.164 to 0.170 on every code against 0.18.
+     - serious
+     - The unit MIM grows to about 5.0 to 5.1 um (23.9 to 25.1 fF at fast_hot), with the bank's
+       range rechecked.
+     - The project's row ``bank_step`` (smallest step, x at least 0.18, every corner) and
+       ``bank_range``.
+   * - 34
+     - An off slice seen from the tank has Q = w Rd Cx (Cm + Cx)/Cm, 15 to 19 with 52 kOhm, not
+       about 40, and at codes 4 to 7 the off slices load the tank with 72 to 115 uS against 23 to
+       70 uS today, 2.2 to 2.9% of amplitude. A 0.5 um rppd is a distributed RC line at 2.48 GHz,
+       whose admittance at the drain is about 36 uS whatever its length.
+     - major
+     - Each drain is biased through an element with little RF admittance, for example a weak
+       long-channel device from the bit line as the oscillator's trim bank does, or else through
+       0.5 by 200 um of rppd. The gap between the distributed line and its lumped model is listed
+       as pending while signoff extracts capacitance only.
+     - ``best_amplitude`` and ``core_best_amplitude`` at slow_hot, and the pending list.
+
+Checked and found sound by the reviewer: the clamp's leakage (tens of pA at fast_hot against the
+2.3 nA that the droop budget allows, and matched between the holds) and its charge injection
+(``onb`` moves only on registered ``cal_on`` edges, 60 clocks before the first track); that no
+sequence of ``en``, ``rst_n`` and ``man`` starts a hold uncleared, because every entry to the wait
+passes through IDLE with ``cal_on`` low, and a partial clear only lowers the held voltage; the off
+drains at 0.53 to 0.65 V with a lowest settled drain of 0.26 V; bit 3's recharge after it turns off
+(23 to 26 ns, about 0.3 fF of junction capacitance left to settle after 40 ns); and the static
+current (4.8 to 7.1 uA for each off bit, none for a bit that is on).

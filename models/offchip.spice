@@ -1,11 +1,15 @@
 * Off-chip and package models around LATOS
 
 * FBAR resonator, Butterworth-Van Dyke model
-.subckt fbar a b
+* A bench that starts from a running oscillator sets kick to the motional current's steady peak:
+* the current circulates through Rx and Lx in the operating point and is stepped to zero at 10 ps,
+* which leaves Lx carrying it.
+.subckt fbar a b kick=0
 Rx a m1 1.15
 Lx m1 m2 77.2n
 Cx m2 b 55.1f
 Cp a b 1.23p
+Ikick m2 a pwl(0 {kick} 10p 0)
 .ends fbar
 
 * bondwire, lossless: the worst case for the bondwire mode

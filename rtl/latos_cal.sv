@@ -26,7 +26,7 @@ module latos_cal (
 );
 
   localparam int WAIT_CLOCKS = 64;
-  localparam int PRECHARGE_CLOCKS = 4;
+  localparam int PRECHARGE_CLOCKS = 12;
   localparam logic [3:0] MID_CODE = 4'd8;
 
   // The calibrator's states share bit 2, which drives cal_on directly, so that cal_on
@@ -91,7 +91,8 @@ module latos_cal (
       case (cal.state)
         IDLE: cal.state <= WAIT;
 
-        // both holds track over the last clocks, so neither starts from 0 V
+        // Both holds track over the last 12 clocks of the wait. They start from the level they
+        // were cleared to while idle, below the envelope, and need that long to settle from it.
         WAIT: begin
           cal.wait_count <= cal.wait_count + 6'd1;
           if (cal.wait_count == 6'(WAIT_CLOCKS - PRECHARGE_CLOCKS - 1)) begin
