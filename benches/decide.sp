@@ -70,8 +70,8 @@ XDcross cross_src cross vdd vss driver
 XDclk clk_src clk vdd vss driver
 
 * track-and-holds and comparator
-XTHA env holdA trackA vdd vss track_hold
-XTHB env holdB trackB vdd vss track_hold
+XTHA env holdA trackA on vdd vss track_hold
+XTHB env holdB trackB on vdd vss track_hold
 XCMP holdA holdB clk straight cross dec vdd vss strongarm
 
 * decision read by the logic

@@ -5,14 +5,14 @@ Vdd vdd 0 {vdd}
 Vss vss 0 0
 
 * The calibrator is idle until ton, the first clock edge after enable, and cal_on rises there.
-* Both holds track over the last four clocks of the wait, with straight high from the falling
+* Both holds track over the last twelve clocks of the wait, with straight high from the falling
 * edge after. A holds when the wait ends, straight falls half a clock later, and A is read 30 ns
 * after its hold, before the first compare. B tracks on.
-* The logic waits 60 clocks from cal_on before the holds track, and the bench 30. The holds are
+* The logic waits 52 clocks from cal_on before the holds track, and the bench 30. The holds are
 * isolated until then, so they keep the level that they powered up with (the post script prints
 * it), and the detector has settled to within 0.2 mV 600 ns after cal_on. At tt the full wait
 * gave the same errors within 0.04 mV.
-.param tclk=20n ton=50n nwait=30 nprecharge=4
+.param tclk=20n ton=50n nwait=30 nprecharge=12
 .param ttrack={ton + nwait*tclk} thold={ttrack + nprecharge*tclk}
 .param tread={thold + 30n} tstop={tread + 5n}
 .param tr=0.1n
@@ -57,8 +57,8 @@ XDstraight straight_src straight vdd vss driver
 XDclk vss clk vdd vss driver
 XDcross vss cross vdd vss driver
 Xdet tank env on ibias vdd vss env_detector
-XTHA env holda trackA vdd vss track_hold
-XTHB env holdb trackB vdd vss track_hold
+XTHA env holda trackA on vdd vss track_hold
+XTHB env holdb trackB on vdd vss track_hold
 XCMP holda holdb clk straight cross dec vdd vss strongarm
 XLOAD decload dec vdd vss sg13g2_inv_1
 XCWenv env vss cparasitic c=15f

@@ -33,7 +33,7 @@ Vtank tank 0 {vdd} ac 1
 Xdet tank env on ibias vdd vss env_detector
 XCWenv env vss cparasitic c=15f
 Vshift envs env {vshift}
-XTHA envs holda vdd vdd vss track_hold
+XTHA envs holda vdd on vdd vss track_hold
 
 * the level of the holds for the other circuits, without the detector's noise: an ideal source
 * set to v(envs) after the first operating point
@@ -41,7 +41,7 @@ Vlevel level 0 0.6
 
 * 2 hold alone
 Vin2 in2 level 0 ac 1
-XTH2 in2 hold2 vdd vdd vss track_hold
+XTH2 in2 hold2 vdd on vdd vss track_hold
 
 * 3 comparator at the start of evaluation
 Vg3p xc3.inp level 0 ac 1

@@ -68,7 +68,7 @@ XCWosc osc 0 cparasitic c=10f
 * detector with one track-and-hold and the wire on env as its load
 XDET tank env on ibias vdd_cal 0 env_detector
 XCWenv env 0 cparasitic c=15f
-XTH env vhold on vdd_cal 0 track_hold
+XTH env vhold on on vdd_cal 0 track_hold
 
 .tran 10p {tsecond + 16*dwell_off} 0 10p
 

@@ -47,8 +47,8 @@ Xbank tank b3 b2 b1 b0 vdd_buf vss cap_bank
 
 * calibrator
 Xdet tank env cal_on ibias vdd_cal vss env_detector
-Xhold_a env hold_a track_a vdd_cal vss track_hold
-Xhold_b env hold_b track_b vdd_cal vss track_hold
+Xhold_a env hold_a track_a cal_on vdd_cal vss track_hold
+Xhold_b env hold_b track_b cal_on vdd_cal vss track_hold
 Xcmp hold_a hold_b strobe straight swapped dec vdd_cal vss strongarm
 
 * wire loads between blocks

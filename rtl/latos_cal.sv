@@ -26,7 +26,7 @@ module latos_cal (
 );
 
   localparam int WAIT_CLOCKS = 64;
-  localparam int PRECHARGE_CLOCKS = 4;
+  localparam int PRECHARGE_CLOCKS = 12;
   localparam logic [3:0] MID_CODE = 4'd8;
 
   // The calibrator's states share bit 2, which drives cal_on directly, so that cal_on

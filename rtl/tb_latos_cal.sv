@@ -7,7 +7,7 @@ module tb_latos_cal;
   localparam real PERIOD = 20.0;
   localparam real LOSS_LIMIT = 0.03;
   localparam int WAIT_CLOCKS = 64;
-  localparam int PRECHARGE_CLOCKS = 4;
+  localparam int PRECHARGE_CLOCKS = 12;
   localparam int CAL_LIMIT_CLOCKS = 60;
   localparam int MODE_TANKS = 8;
   localparam int MAX_MESSAGES = 40;
