@@ -76,6 +76,10 @@ Cc1 code1 0 50f
 Cc0 code0 0 50f
 Cdone done 0 50f
 
+* A hold capacitor powers up wherever leakage leaves it. Both start at the supply, the level
+* that once froze the climb on code 8, and the logic clears them while the calibrator is idle.
+.ic v(xdut.hold_a)={vdd} v(xdut.hold_b)={vdd}
+
 Xdut vdd_osc vdd_buf vdd_cal vdd_dig 0 xi xo tank ibias trim3 trim2 trim1 trim0
 + clk rst_n en man code_in3 code_in2 code_in1 code_in0 code3 code2 code1 code0 done latos
 
