@@ -34,6 +34,20 @@ def tank_capacitance(admittance, frequency, inductance):
     return (np.asarray(admittance, dtype=complex).imag + 1.0 / (omega * inductance)) / omega
 
 
+def retuned(admittance, frequencies, coil_henry, coil_ohm, pa_farad, coil_scale, pa_scale):
+    """Tank admittances with the off-chip coil's inductance and the PA input's capacitance scaled.
+
+    admittance[code, harmonic] is the tank measured with the nominal parts at frequencies[harmonic].
+    Each part's own admittance is replaced by the scaled part's, the coil keeping its series loss.
+    Arrays of scales, one per draw, give the result a leading axis of draws.
+    """
+    omega = 2 * np.pi * np.asarray(frequencies, dtype=float)
+    coil_scale = np.asarray(coil_scale, dtype=float)[..., None, None]
+    pa_scale = np.asarray(pa_scale, dtype=float)[..., None, None]
+    coil = 1.0 / (coil_ohm + 1j * omega * coil_henry * coil_scale) - 1.0 / (coil_ohm + 1j * omega * coil_henry)
+    return np.asarray(admittance, dtype=complex) + coil + 1j * omega * pa_farad * (pa_scale - 1.0)
+
+
 # buffer
 
 def buffer_current(drive, drives, currents):
@@ -58,21 +72,25 @@ def tank_voltage(currents, impedances):
 
 
 def waveform(phasors, points=PHASE_POINTS):
-    """One period of the AC waveform whose harmonic phasors are given, sum of Re(V_k exp(j k theta))."""
+    """One period of the AC waveform whose harmonic phasors are given, sum of Re(V_k exp(j k theta)).
+
+    The harmonics are on the last axis, so a stack of phasor sets gives a stack of periods.
+    """
+    phasors = np.asarray(phasors, dtype=complex)
     theta = 2 * np.pi * np.arange(points) / points
-    orders = np.arange(1, len(phasors) + 1)
-    return np.real(np.exp(1j * np.outer(theta, orders)) @ np.asarray(phasors, dtype=complex))
+    orders = np.arange(1, phasors.shape[-1] + 1)
+    return np.real(phasors @ np.exp(1j * np.outer(orders, theta)))
 
 
 def amplitude(phasors):
     """Half the peak-to-peak swing, the figure the benches measure at the PA input."""
     wave = waveform(phasors)
-    return 0.5 * (wave.max() - wave.min())
+    return 0.5 * (wave.max(axis=-1) - wave.min(axis=-1))
 
 
 def positive_peak(phasors):
     """Highest excursion above the DC level, which a peak-following detector tracks."""
-    return waveform(phasors).max()
+    return waveform(phasors).max(axis=-1)
 
 
 # detector
@@ -174,14 +192,23 @@ def climb(envelopes, decision):
 
 
 def calibration_losses(amplitudes, envelopes, draws, seed, **errors):
-    """Loss of each of draws seeded calibrations against the best fixed code, as fractions."""
-    amplitudes = np.asarray(amplitudes, dtype=float)
-    best = amplitudes.max()
+    """Loss of each of draws seeded calibrations against the best fixed code, as fractions.
+
+    With one row of amplitudes and envelopes every draw calibrates the same tank. With a row for
+    each draw, each calibration has its own tank and is judged against that tank's best code.
+    """
+    amplitudes = np.atleast_2d(np.asarray(amplitudes, dtype=float))
+    envelopes = np.atleast_2d(np.asarray(envelopes, dtype=float))
+    if envelopes.shape != amplitudes.shape or amplitudes.shape[0] not in (1, draws):
+        raise ValueError(f"tanks of {amplitudes.shape} amplitudes and {envelopes.shape} envelopes for {draws} draws")
     rng = np.random.default_rng(seed)
     codes = np.empty(draws, dtype=int)
+    losses = np.empty(draws)
     for draw in range(draws):
-        codes[draw], _ = climb(envelopes, Decision(rng, **errors))
-    return 1.0 - amplitudes[codes] / best, codes
+        row = draw if amplitudes.shape[0] > 1 else 0
+        codes[draw], _ = climb(envelopes[row], Decision(rng, **errors))
+        losses[draw] = 1.0 - amplitudes[row, codes[draw]] / amplitudes[row].max()
+    return losses, codes
 
 
 # phase noise

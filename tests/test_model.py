@@ -199,3 +199,65 @@ def test_leeson_loaded_gives_the_series_noise_result_whatever_q(loaded_q):
     total = 10 ** (model.leeson_dbc(1e6, carrier, loaded_q, factor, power, ROOM) / 10)
     floor = 2 * factor * model.BOLTZMANN * 300.0 / power
     assert total - floor == pytest.approx(4.7225e-15, rel=1e-3)
+
+
+# waveforms of many tanks at once
+
+def test_stacked_phasors_give_each_tank_its_own_figures():
+    first = np.array([0.4 * np.exp(0.3j), 0.02 * np.exp(1.1j), 0.003j])
+    second = np.array([0.3, -0.015, 0.001])
+    stack = np.array([[first, second], [second, first]])
+    assert model.amplitude(stack).shape == (2, 2)
+    assert model.amplitude(stack)[0, 1] == pytest.approx(model.amplitude(second))
+    assert model.positive_peak(stack)[1, 1] == pytest.approx(model.positive_peak(first))
+    assert model.envelope(stack, 0.5)[0, 0] == pytest.approx(0.5 * model.positive_peak(first))
+
+
+# tolerances of the off-chip parts
+
+HARMONIC_HZ = 2.48e9 * np.arange(1, 4)
+
+
+def test_retuned_with_nominal_parts_is_the_measured_tank():
+    measured = model.tank_admittance(HARMONIC_HZ, 1.0 / 500, 0.8e-12, 5e-9)[None, :].repeat(16, axis=0)
+    same = model.retuned(measured, HARMONIC_HZ, 5e-9, 7.79, 0.4e-12, 1.0, 1.0)
+    assert np.allclose(same, measured, rtol=1e-12, atol=0)
+
+
+def test_retuned_lossless_coil_is_the_tank_with_the_scaled_coil():
+    # a tank of 1/500 S, 0.4 pF of PA input and 0.4 pF of its own, on a lossless 5 nH coil
+    measured = model.tank_admittance(HARMONIC_HZ, 1.0 / 500, 0.8e-12, 5e-9)[None, :]
+    changed = model.retuned(measured, HARMONIC_HZ, 5e-9, 0.0, 0.4e-12, 1.05, 0.9)
+    # 5% more coil and 10% less PA capacitance: 5.25 nH and 0.76 pF
+    assert np.allclose(changed, model.tank_admittance(HARMONIC_HZ, 1.0 / 500, 0.76e-12, 5.25e-9), rtol=1e-12)
+
+
+def test_retuned_moves_the_resonance_as_the_parts_say():
+    # 0.8 pF on 5 nH resonates at 2.5165 GHz; 10% more PA capacitance (0.84 pF) lowers it by 2.41%
+    measured = model.tank_admittance(2.5165e9, 1.0 / 500, 0.8e-12, 5e-9)
+    changed = model.retuned(np.array([[measured]]), [2.5165e9], 5e-9, 0.0, 0.4e-12, 1.0, 1.1)
+    assert model.tank_capacitance(changed, 2.5165e9, 5e-9)[0, 0] == pytest.approx(0.84e-12, rel=1e-9)
+
+
+def test_retuned_gives_one_tank_per_draw():
+    measured = np.ones((16, 3), complex) * 1e-3
+    tanks = model.retuned(measured, HARMONIC_HZ, 5e-9, 7.79, 0.4e-12, np.array([1.05, 1.0, 1.0]), np.array([1.0, 1.0, 1.1]))
+    assert tanks.shape == (3, 16, 3)
+    assert np.allclose(tanks[1], measured)
+    # more coil leaves less of its negative susceptance; 40 fF more of PA input adds w 40 fF
+    assert np.all(tanks[0].imag > measured.imag)
+    assert np.allclose(tanks[2] - measured, 1j * 2 * np.pi * HARMONIC_HZ * 0.04e-12)
+
+
+def test_each_draw_is_judged_against_its_own_best_code():
+    tanks = np.array([lorentz(4.0), lorentz(11.0)])
+    losses, codes = model.calibration_losses(tanks, tanks, 2, seed=3, **CLEAN)
+    assert list(codes) == [4, 11] and np.all(losses == 0)
+    # the same draws against the other tank's amplitudes lose what that tank loses at the wrong code
+    losses, _ = model.calibration_losses(tanks[::-1], tanks, 2, seed=3, **CLEAN)
+    assert losses[0] == pytest.approx(1 - lorentz(11.0)[4]) and losses[1] == pytest.approx(1 - lorentz(4.0)[11])
+
+
+def test_calibration_losses_refuse_a_tank_count_that_is_not_the_draws():
+    with pytest.raises(ValueError):
+        model.calibration_losses(np.ones((3, 16)), np.ones((3, 16)), 5, seed=1, **CLEAN)
