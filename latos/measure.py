@@ -84,6 +84,24 @@ def best_of(values):
     return index, float(values[index])
 
 
+def worst_error(values, reference, relative=False):
+    """Index and signed size of the largest per-item error of values against a reference.
+
+    relative gives the error as a fraction of the reference item; the first item wins a tie.
+    """
+    values = np.asarray(values, dtype=float)
+    reference = np.asarray(reference, dtype=float)
+    if values.shape != reference.shape or values.ndim != 1 or values.size == 0:
+        raise MeasureError(f"{values.shape} values against {reference.shape} reference values")
+    if not (np.all(np.isfinite(values)) and np.all(np.isfinite(reference))):
+        raise MeasureError("a value that is not finite")
+    if relative and np.any(reference == 0):
+        raise MeasureError("a relative error against a reference of zero")
+    errors = values / reference - 1.0 if relative else values - reference
+    index = int(np.argmax(np.abs(errors)))
+    return index, float(errors[index])
+
+
 def value_at(time, signal, at):
     """Signal at one time, interpolated between the samples either side."""
     time = np.asarray(time, dtype=float)

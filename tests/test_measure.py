@@ -236,3 +236,36 @@ def test_resolution_in_any_order(steps, right, expected):
 def test_resolution_that_cannot_be_measured_fails(steps, right):
     with pytest.raises(measure.MeasureError):
         measure.resolution(steps, right)
+
+
+# worst per-item error, as model_fit picks it code by code
+
+def test_worst_error_finds_the_largest_magnitude_in_either_order():
+    model = np.array([1.00, 2.05, 2.90, 4.00])
+    reference = np.array([1.00, 2.00, 3.00, 4.00])
+    assert measure.worst_error(model, reference) == (2, pytest.approx(-0.10))
+    assert measure.worst_error(model[::-1], reference[::-1]) == (1, pytest.approx(-0.10))
+
+
+def test_worst_error_relative_is_a_fraction_of_the_reference():
+    # 2.05 against 2 is 2.5% high, 2.90 against 3 is 3.33% low: the second is worse
+    index, error = measure.worst_error([1.0, 2.05, 2.9], [1.0, 2.0, 3.0], relative=True)
+    assert index == 2 and error == pytest.approx(-0.1 / 3)
+    index, error = measure.worst_error([1.0, 2.1, 2.95], [1.0, 2.0, 3.0], relative=True)
+    assert index == 1 and error == pytest.approx(0.05)
+
+
+def test_worst_error_keeps_its_sign():
+    assert measure.worst_error([3.0, 1.0], [1.0, 1.0]) == (0, pytest.approx(2.0))
+    assert measure.worst_error([1.0, -1.0], [1.0, 1.0]) == (1, pytest.approx(-2.0))
+
+
+@pytest.mark.parametrize("values, reference", [([1.0, 2.0], [1.0]), ([], []), ([1.0, np.nan], [1.0, 1.0])])
+def test_worst_error_refuses_mismatched_or_garbled_input(values, reference):
+    with pytest.raises(measure.MeasureError):
+        measure.worst_error(values, reference)
+
+
+def test_worst_relative_error_refuses_a_zero_reference():
+    with pytest.raises(measure.MeasureError):
+        measure.worst_error([1.0, 1.0], [1.0, 0.0], relative=True)
