@@ -59,3 +59,13 @@ def finish(process, folder, name, outputs=()):
     """Wait for a run that start began, and check it as run does."""
     log, _ = process.communicate()
     return _check(Path(folder), name, log, process.returncode, outputs)
+
+
+def run_timed(folder, name, text, outputs=()):
+    """run, also returning the CPU seconds that this ngspice process took, whatever runs beside it."""
+    process = start(folder, name, text, outputs)
+    log = process.stdout.read()
+    process.stdout.close()
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return _check(Path(folder), name, log, process.returncode, outputs), usage.ru_utime + usage.ru_stime
