@@ -9,7 +9,7 @@ BUILD := build
 RTL_OUT := $(BUILD)/rtl
 
 .PHONY: all gmid sizing rtl rtl-bench layout layout-plot calibrate startup sweep decide core-sweep test pytest signoff \
-        flow tank-model offset-corners ringdown osc-loop cal-60ff cal-peak84 crossings cal-crossing figures clean
+        flow tank-model offset-corners offset-forms ringdown osc-loop cal-60ff cal-peak84 crossings cal-crossing figures clean
 
 all: gmid rtl layout
 
@@ -101,6 +101,12 @@ offset-corners: layout
 	    | tee runs/offset-$$corner.txt; \
 	  $(MAKE) -s figures RUN=build/signoff/offset-$$corner >> runs/offset-$$corner.txt; \
 	done
+
+# cal_yield's short offset sample against the long form of offset-corners, same seeds at tt
+offset-forms: layout
+	mkdir -p runs
+	$(SIGNOFF) sim benches/offset.toml offset_forms --corner tt --out build/signoff/offset-forms \
+	  | tee runs/offset-forms-tt.txt
 
 # every figure of a signoff sim run, since its summary lines are cut short
 figures:

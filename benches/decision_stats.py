@@ -5,6 +5,7 @@ import math
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -22,6 +23,16 @@ NOISE_DECK = BENCHES / "noise_decision.sp"
 SAMPLE_SPACING = 100e-9
 # the kit's corner libraries that have a _mismatch section
 MISMATCH_LIBRARIES = ("cornerMOSlv.lib", "cornerMOShv.lib", "cornerRES.lib", "cornerCAP.lib", "cornerHBT.lib")
+
+
+# The long form is the deck as the recorded 30-sample runs had it: gear, and 40 ns past the last
+# decision. The short form is the deck as it stands.
+FORMS = {
+    "short": (".option reltol=1e-4 method=trap", "tran 20p 3340n 0 1n"),
+    "long": (".option reltol=1e-4 method=gear", "tran 20p 3380n 0 1n"),
+}
+
+
 class DecisionStatsError(spice.SpiceError):
     pass
 
@@ -64,18 +75,37 @@ def run_deck(folder, name, header_text, netlist, body):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(header_text + "\n")
     text = f"* {name}\n.include {folder / 'header.spice'}\n.include {Path(netlist).resolve()}\n{body}\n.end\n"
-    begun = os.times()
-    log = spice.run(folder, f"{name}.sp", text)
-    ended = os.times()
-    return log, (ended.children_user + ended.children_system) - (begun.children_user + begun.children_system)
+    return spice.run_timed(folder, f"{name}.sp", text)
 
 
-def offset_figures(header, netlist, workdir, seed):
-    """All figures of benches/offset.sp for one mismatch seed, in mV, with the CPU seconds it took."""
-    folder = Path(workdir) / f"offset_seed{int(seed)}"
+def in_form(body, form):
+    for short, line in zip(FORMS["short"], FORMS[form]):
+        body = body.replace(f"{short}\n", f"{line}\n")
+    return body
+
+
+def offset_figures(header, netlist, workdir, seed, form="short"):
+    """All figures of benches/offset.sp for one mismatch seed, in mV, with the CPU seconds it took.
+
+    The deck integrates by the trapezoidal rule. Where that stops (timestep too small), the
+    sample is run again by gear, which gives the same thresholds within a few microvolts.
+    """
+    folder = Path(workdir) / f"offset_{form}_seed{int(seed)}"
     text = mismatch_header(Path(header).read_text(), seed)
+    body = deck_body(OFFSET_DECK)
+    for line in FORMS["short"]:
+        if body.count(f"{line}\n") != 1:
+            raise DecisionStatsError(f"{OFFSET_DECK.name} lacks the line {line!r}")
+    body = in_form(body, form)
     (folder / "offset.raw").unlink(missing_ok=True)
-    _, cpu = run_deck(folder, "offset", text, netlist, deck_body(OFFSET_DECK))
+    method = FORMS[form][0].split("=")[-1]
+    try:
+        _, cpu = run_deck(folder, "offset", text, netlist, body)
+    except spice.SpiceError as error:
+        if method == "gear" or "Timestep too small" not in str(error):
+            raise
+        method = "gear"
+        _, cpu = run_deck(folder, "offset", text, netlist, body.replace(FORMS["short"][0], FORMS["long"][0]))
     try:
         values = offset_post.figures(folder)
     except (rawfile.RawFileError, measure.MeasureError) as error:
@@ -84,6 +114,7 @@ def offset_figures(header, netlist, workdir, seed):
         if not math.isfinite(value):
             raise DecisionStatsError(f"seed {seed}: {name} is {value}")
     values["cpu_s"] = cpu
+    values["gear"] = int(method == "gear")
     return values
 
 
@@ -178,18 +209,56 @@ def noise(header, netlist, workdir, temp_c=None):
     return result
 
 
+FIGURES = ["offset_mv", "residual_mv", "present_bias_mv", "dead_band_mv", "straight_b_mv", "straight_a_mv",
+           "swapped_b_mv", "swapped_a_mv", "swapped_gain"]
+
+
+def compare_forms(header, netlist, workdir, seeds, parallel):
+    """The long and short offset forms on the same seeds, side by side, with their CPU."""
+    with ThreadPoolExecutor(max_workers=parallel) as pool:
+        runs = {(seed, form): pool.submit(offset_figures, header, netlist, workdir, seed, form)
+                for seed in seeds for form in ("long", "short")}
+        rows = {key: run.result() for key, run in runs.items()}
+    worst = dict.fromkeys(FIGURES, 0.0)
+    for seed in seeds:
+        long, short = rows[(seed, "long")], rows[(seed, "short")]
+        print(f"seed {seed}: long {long['cpu_s']:.1f} s CPU, short {short['cpu_s']:.1f} s"
+              f"{' (stopped under trap, run by gear)' if short['gear'] else ''}")
+        for name in FIGURES:
+            change = short[name] - long[name]
+            worst[name] = max(worst[name], abs(change))
+            print(f"  {name:16s} long {long[name]:+.4f}  short {short[name]:+.4f}  change {change:+.4f}")
+    for name, value in worst.items():
+        print(f"largest_change_{name} = {value:.4f}")
+    long_cpu = sum(rows[(seed, "long")]["cpu_s"] for seed in seeds)
+    short_cpu = sum(rows[(seed, "short")]["cpu_s"] for seed in seeds)
+    print(f"long_cpu_s = {long_cpu / len(seeds):.1f}")
+    print(f"short_cpu_s = {short_cpu / len(seeds):.1f}")
+    print(f"cpu_ratio = {short_cpu / long_cpu:.3f}")
+
+
 def main():
+    import model_blocks
+
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--seeds", type=int, default=3, help="mismatch seeds 1 to N")
     parser.add_argument("--no-noise", action="store_true")
+    parser.add_argument("--compare", action="store_true", help="the long and short offset forms on the same seeds")
+    parser.add_argument("--parallel", type=int, default=2, help="ngspice runs at once")
     args = parser.parse_args()
     names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
     if missing := [name for name in names if not os.environ.get(name)]:
         sys.exit(f"decision_stats: {', '.join(missing)} not set; run it as a signoff command bench")
     header, netlist, workdir = (Path(os.environ[name]) for name in names)
+    netlist = model_blocks.netlist_with_cells(netlist, [OFFSET_DECK, NOISE_DECK])
+    seeds = range(1, args.seeds + 1)
     try:
-        rows = [offset_figures(header, netlist, workdir, seed) for seed in range(1, args.seeds + 1)]
-        for seed, values in enumerate(rows, start=1):
+        if args.compare:
+            compare_forms(header, netlist, workdir, seeds, args.parallel)
+            return
+        with ThreadPoolExecutor(max_workers=args.parallel) as pool:
+            rows = list(pool.map(lambda seed: offset_figures(header, netlist, workdir, seed), seeds))
+        for seed, values in zip(seeds, rows):
             print(f"seed {seed}: " + ", ".join(f"{name} {value:.4f}" for name, value in values.items()))
         for name in ["offset_mv", "residual_mv", "present_bias_mv", "dead_band_mv"]:
             column = np.array([values[name] for values in rows])

@@ -46,4 +46,4 @@ for j in range(1, 5):
     print(wrap(f"Vsar{j}", f"sar{j}", pulse_pwl(search[j])))
 for j in range(1, 5):
     print(wrap(f"Vlev{j}", f"lev{j}", pulse_pwl(level[j])))
-print("* end", FIRST_STEP + STEPS * STEP + 40)
+print("* end", FIRST_STEP + STEPS * STEP)

@@ -17,11 +17,12 @@ FIRST_A_SAMPLE = 119e-9      # A's precharge sample ends at 120 ns
 SAMPLED = 39e-9              # the present hold stops tracking at 40 ns into its step
 HELD = 49.5e-9
 FIRST_DECISION = 79.5e-9
+SEEN_SWAPPED = 89.5e-9
 SECOND_DECISION = 99.5e-9
 # the step's search, in turn: (compare, present hold)
 SEARCHES = [("straight", "b"), ("straight", "a"), ("swapped", "b"), ("swapped", "a")]
 
-NODES = ["time", "v(envs)", "v(holda)", "v(holdb)", "v(dec)", "v(vdd)"]
+NODES = ["time", "v(envs)", "v(holda)", "v(holdb)", "v(xcmp.inp)", "v(xcmp.inn)", "v(dec)", "v(vdd)"]
 
 
 def trials(wave):
@@ -48,6 +49,29 @@ def trials(wave):
         held = measure.value_at(time, held_wave, start + HELD)
         found[(compare, present)].append((a_sample - b_sample, held, a_higher))
     return {search: tuple(np.array(column) for column in zip(*rows)) for search, rows in found.items()}
+
+
+def swapped_gain(wave):
+    """Difference seen through the swapped crossbar over the difference held, fitted over every step.
+
+    Each step's gates are read while the swapped crossbar is closed, and the held difference
+    before the compares. The fit gives each order its own intercept (what the crossbar's charge
+    leaves on the gates), so only the slope is the gain.
+    """
+    time = wave["time"]
+    held_wave = wave["v(holda)"] - wave["v(holdb)"]
+    seen_wave = wave["v(xcmp.inn)"] - wave["v(xcmp.inp)"]
+    rows, seen = [], []
+    for step in range(STEPS):
+        start = FIRST_START + step * STEP_TIME
+        a_present = SEARCHES[step % 4][1] == "a"
+        rows.append([measure.value_at(time, held_wave, start + HELD), float(a_present), float(not a_present)])
+        seen.append(measure.value_at(time, seen_wave, start + SEEN_SWAPPED))
+    rows = np.asarray(rows)
+    if np.ptp(rows[:, 0]) < 2e-3:
+        raise measure.MeasureError("the held differences span too little for a gain")
+    solution, *_ = np.linalg.lstsq(rows, np.asarray(seen), rcond=None)
+    return float(solution[0])
 
 
 def figures(folder):
@@ -83,6 +107,7 @@ def figures(folder):
     values = {name: 1e3 * value for name, value in values.items()}
     for (compare, present), value in level.items():
         values[f"{compare}_{present}_mv"] = 1e3 * value
+    values["swapped_gain"] = swapped_gain(wave)
     values["out_of_order"] = wrong
     return values
 
