@@ -107,6 +107,7 @@ offset-forms: layout
 	mkdir -p runs
 	$(SIGNOFF) sim benches/offset.toml offset_forms --corner tt --out build/signoff/offset-forms \
 	  | tee runs/offset-forms-tt.txt
+	cat build/signoff/offset-forms/spec/offset_forms/*/command.log >> runs/offset-forms-tt.txt
 
 # every figure of a signoff sim run, since its summary lines are cut short
 figures:
