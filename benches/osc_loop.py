@@ -71,7 +71,7 @@ def admittances(code):
 
 
 def offchip():
-    """Element values of the bondwire and fbar models, read from models/offchip.spice."""
+    """Element values of the off-chip models (fbar, bondwire, tank coil, PA input), read from models/offchip.spice."""
     values, inside = {}, None
     for line in (ROOT / "models" / "offchip.spice").read_text().split("\n"):
         words = line.split()
@@ -81,7 +81,7 @@ def offchip():
             inside = words[1].lower()
         elif words[0].lower() == ".ends":
             inside = None
-        elif inside in ("fbar", "bondwire"):
+        elif inside in ("fbar", "bondwire", "tank_coil", "pa_input"):
             values[f"{inside}.{words[0].lower()}"] = spice_number(words[3])
     needed = ["fbar.rx", "fbar.lx", "fbar.cx", "fbar.cp", "bondwire.l1"]
     if absent := [name for name in needed if name not in values]:

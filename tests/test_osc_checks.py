@@ -11,7 +11,8 @@ import osc_loop  # noqa: E402
 import ringdown_q  # noqa: E402
 from latos.spice import SpiceError  # noqa: E402
 
-PARTS = {"fbar.rx": 1.15, "fbar.lx": 77.2e-9, "fbar.cx": 55.1e-15, "fbar.cp": 1.23e-12, "bondwire.l1": 0.3e-9}
+PARTS = {"fbar.rx": 1.15, "fbar.lx": 77.2e-9, "fbar.cx": 55.1e-15, "fbar.cp": 1.23e-12, "bondwire.l1": 0.3e-9,
+         "tank_coil.l1": 5e-9, "tank_coil.r1": 7.79, "pa_input.c1": 0.4e-12, "pa_input.r1": 2e3}
 
 
 def ringing(quality, frequency=2.44e9, step=10e-12, span=300e-9, jitter=0.0):
