@@ -69,3 +69,16 @@ ff4acd4, which changed only documents, took 1786 s. CI meets its 30-minute aim i
 take it over. A further cut would have to come from `calibrate` (a third of the CPU), which
 simulates the whole circuit from enable as the specification asks, or from `decide`'s 30
 samples, whose 50 ps steps already sit at the resolution that the default tolerance allows.
+
+## cal_yield with bounded spreads
+
+cal_yield now draws its decision errors from four offset samples (seeds 1 to 4) in the short
+form of `doc/notes/offset-short-sample.md`, and takes each spread at its one-sided 90% upper
+bound, so that four samples cannot make the decision look better than it is. It runs 10 000
+calibrations at the nominal tank and 10 000 with the coil and the PA input drawn, which add
+about 5 s of Python. At tt on a machine at a load near 20, a short sample took 104 s of CPU and
+the block runs (oscillator swing, buffer, tank, detector gain and noise) about 70 s, so the bench
+takes about 8 CPU-minutes there. The long sample took 138 s on the same machine against 60 to
+110 s in CI, so in CI the bench should take about 5.5 CPU-minutes a corner. A fifth sample would
+take it past 6. The bench runs two ngspice processes at once (`CAL_YIELD_PARALLEL`, default 2),
+which keeps the four corners' runs within eight cores at CI's tail.
