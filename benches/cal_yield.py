@@ -62,6 +62,15 @@ def toleranced_tanks(after, during, gain, draws, seed):
     return amplitudes, envelopes
 
 
+def referred_compare_noise(compare_noise, gains):
+    """The compare's noise at the comparator's gates, referred to the holds through the lowest
+    swapped gain of the samples, since the swapped compare sees the least of the difference."""
+    lowest = min(gains)
+    if not 0 < lowest <= 1.2:
+        raise ValueError(f"a swapped gain of {lowest}")
+    return compare_noise / lowest, lowest
+
+
 def within(losses):
     """Share of calibrations within the loss limit, in %, with its binomial interval."""
     count = int(np.count_nonzero(losses <= LOSS_LIMIT))
@@ -103,12 +112,10 @@ def main():
     errors = {}
     for name, values in samples.items():
         errors[f"{name}_mean"], errors[f"{name}_sigma"] = confidence.spread(values, CONFIDENCE)
-    # Each held sample carries half the detector's two-sample variance and one hold's kT/C. The
-    # compare's own noise is at the comparator's gates, so it is referred to the holds through
-    # the lowest swapped gain of the samples, since the swapped compare sees the least.
-    swapped_gain = min(values["swapped_gain"] for values in measured)
+    # each held sample carries half the detector's two-sample variance and one hold's kT/C
     errors["hold_noise"] = 1e-3 * float(np.hypot(noise["detector_mv"] / np.sqrt(2), noise["one_hold_mv"]))
-    errors["compare_noise"] = 1e-3 * noise["compare_mv"] / swapped_gain
+    compare_noise, swapped_gain = referred_compare_noise(noise["compare_mv"], [values["swapped_gain"] for values in measured])
+    errors["compare_noise"] = 1e-3 * compare_noise
 
     losses, codes = model.calibration_losses(amplitudes, envelopes, DRAWS, SEED, **errors)
     share, low, high = within(losses)

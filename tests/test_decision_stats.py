@@ -78,3 +78,49 @@ def test_mismatch_header_refuses_what_it_cannot_draw():
         decision_stats.mismatch_header(HEADER, 0)
     with pytest.raises(decision_stats.DecisionStatsError):
         decision_stats.mismatch_header("* no kit\n.temp 27", 3)
+
+
+# swapped gain of the offset bench and its use in cal_yield
+
+import offset_post  # noqa: E402
+import cal_yield  # noqa: E402
+
+
+def offset_wave(gain, held_of_step, intercept_a=0.2e-3, intercept_b=-0.1e-3):
+    """A raw file's columns with each step's held difference from HELD and the swapped gates' from SEEN_SWAPPED."""
+    time = np.arange(0.0, offset_post.FIRST_START + offset_post.STEPS * offset_post.STEP_TIME, 0.5e-9)
+    held = np.zeros_like(time)
+    seen = np.zeros_like(time)
+    for step in range(offset_post.STEPS):
+        start = offset_post.FIRST_START + step * offset_post.STEP_TIME
+        inside = (time >= start) & (time < start + offset_post.STEP_TIME)
+        intercept = intercept_a if offset_post.SEARCHES[step % 4][1] == "a" else intercept_b
+        held[inside] = held_of_step(step)
+        seen[inside] = gain * held_of_step(step) + intercept
+    return {"time": time, "v(holda)": 0.6 + held, "v(holdb)": np.full_like(time, 0.6),
+            "v(xcmp.inn)": 0.6 + seen, "v(xcmp.inp)": np.full_like(time, 0.6)}
+
+
+def test_swapped_gain_is_the_slope_whatever_each_order_leaves():
+    wave = offset_wave(0.917, lambda step: 4e-3 * np.cos(1.7 * step))
+    assert offset_post.swapped_gain(wave) == pytest.approx(0.917, abs=1e-6)
+
+
+def test_swapped_gain_tells_half_from_whole():
+    wave = offset_wave(0.45, lambda step: 4e-3 * np.cos(1.7 * step))
+    assert offset_post.swapped_gain(wave) == pytest.approx(0.45, abs=1e-6)
+
+
+def test_swapped_gain_needs_a_spread_of_differences():
+    with pytest.raises(measure.MeasureError):
+        offset_post.swapped_gain(offset_wave(0.9, lambda step: 1e-3 + 1e-4 * (step % 2)))
+
+
+def test_compare_noise_is_referred_through_the_lowest_gain_in_either_order():
+    assert cal_yield.referred_compare_noise(0.46, [0.92, 0.90, 0.95]) == (pytest.approx(0.46 / 0.90), 0.90)
+    assert cal_yield.referred_compare_noise(0.46, [0.95, 0.90, 0.92]) == (pytest.approx(0.46 / 0.90), 0.90)
+
+
+def test_compare_noise_refuses_a_gain_that_is_no_gain():
+    with pytest.raises(ValueError):
+        cal_yield.referred_compare_noise(0.46, [0.9, 0.0])
