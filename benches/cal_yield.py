@@ -34,8 +34,8 @@ PARALLEL_RUNS = int(os.environ.get("CAL_YIELD_PARALLEL", "2"))
 
 def tank_and_gain(swing, buffer, admittance_off, admittance_on):
     """The tank after calibration (detector off) and during the climb (on), and the detector's gain at the best code."""
-    after = blocks.model_tank(swing.result(), False, buffer.result(), admittance_off.result())
-    during = blocks.model_tank(swing.result(), True, buffer.result(), admittance_on.result())
+    after, during = blocks.large_signal_tanks(swing.result(), buffer.result(), admittance_off.result(),
+                                              admittance_on.result())
     best_code, _ = measure.best_of(after["amplitudes"])
     return after, during, blocks.detector_gain(during["phasors"][best_code])
 

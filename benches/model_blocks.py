@@ -18,6 +18,12 @@ COIL_HENRY = 5e-9
 # The source resistance stands for the oscillator's core node, whose C2 is near 90 ohm at the carrier.
 OSC_SOURCE_OHM = 100
 
+# Each code's large-signal run holds the code for LARGE_DWELL and fits its last LARGE_FIT. The
+# tank's amplitude is settled within 0.02% 20 ns after a code change in model_fit's core run.
+LARGE_SETTLE = 50e-9
+LARGE_DWELL = 30e-9
+LARGE_FIT = 8e-9
+
 # drives around the oscillator's swing, for the buffer's current against drive
 DRIVE_SCALES = (0.85, 1.0, 1.15)
 DRIVE_SETTLE = 16e-9
@@ -231,3 +237,93 @@ def model_tank(swing, detector_on=False, buffer=None, admittance=None):
         "amplitudes": np.asarray([model.amplitude(value) for value in phasors]),
         "detuning": model.detuning(admittance[:, 0]),
     }
+
+
+def buffer_admittance():
+    """Small-signal admittance of the buffer alone at the tank node, at its operating point, per harmonic."""
+    lines = bias_lines() + [
+        "Ven en 0 {vdd}", "Vosc osc_src 0 dc 0.4", f"Rosc osc_src osc {OSC_SOURCE_OHM}",
+        "Xbuf osc tank en ibias vdd 0 tuned_buffer", "Vtank tank 0 dc {vdd} ac 1",
+        ".control", "set wr_singlescale", f"ac lin {HARMONICS} {CARRIER} {HARMONICS * CARRIER}",
+        "wrdata buffer_ac.txt i(vtank)", ".endc",
+    ]
+    (path,) = run_ngspice("buffer_ac", lines, ["buffer_ac.txt"])
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape != (HARMONICS, 3):
+        raise BlockError(f"{path.name}: {data.shape} values, expected {HARMONICS} frequencies")
+    # the source's current flows out of its positive node into the buffer
+    return -(data[:, 1] + 1j * data[:, 2])
+
+
+def waveform_source(phasors, start, dwell):
+    """A source line holding the tank node at the supply plus each code's waveform in turn, from start, dwell each."""
+    lines, terms = [], []
+    for order in range(HARMONICS):
+        for part, name in ((np.real, "re"), (np.imag, "im")):
+            points = [f"0 {part(phasors[0][order]):.6g}"]
+            for code in range(1, model.CODES):
+                edge = start + code * dwell
+                points += [f"{edge - 0.5e-9:.6g} {part(phasors[code - 1][order]):.6g}",
+                           f"{edge + 0.5e-9:.6g} {part(phasors[code][order]):.6g}"]
+            lines.append(f"V{name}{order} {name}{order} 0 pwl({' '.join(points)})")
+        omega = f"2 * pi * {(order + 1) * CARRIER}"
+        terms.append(f"v(re{order}) * cos({omega} * time) - v(im{order}) * sin({omega} * time)")
+    return lines + [f"Bwave wave 0 V = v(vdd) + {' + '.join(terms)}"]
+
+
+def tank_admittances_large(phasors, detector_on=True):
+    """Admittance at the tank node of everything but the buffer, codes 0 to 15, each under its own waveform.
+
+    The bank, the detector, the coil and the PA input are driven from an ideal source that holds
+    the tank at the supply plus the waveform of each code's phasors, the codes stepped in one run
+    as the calibrator's buffers drive them. Returns an array [code, harmonic] of complex siemens:
+    the current into the network over the voltage, harmonic by harmonic.
+    """
+    stop = LARGE_SETTLE + model.CODES * LARGE_DWELL
+    lines = bias_lines() + waveform_source(phasors, LARGE_SETTLE, LARGE_DWELL) + [
+        "Vprobe wave tank 0",
+        "Xbank tank b3 b2 b1 b0 vdd 0 cap_bank",
+        *detector_lines(detector_on),
+        "Xcoil tank vdd tank_coil", "Xpa tank vdd pa_input",
+    ]
+    for bit in range(4):
+        width = LARGE_DWELL * 2 ** bit
+        delay = LARGE_SETTLE + width + bit * 50e-12
+        lines += [f"Vb{bit} s{bit} 0 pulse(0 {{vdd}} {delay:.6g} 0.2n 0.2n {width - 0.2e-9:.6g} {2 * width:.6g})",
+                  f"Xd{bit} b{bit} s{bit} vdd 0 sg13g2_buf_1"]
+    lines += [
+        f".tran 10p {stop:.6g} 0 10p",
+        ".control", "save i(vprobe) v(tank) v(b0) v(b1) v(b2) v(b3)", "run", "set filetype=binary",
+        "write tank_large.raw", ".endc",
+    ]
+    (path,) = run_ngspice(f"tank_large_{'on' if detector_on else 'off'}", lines, ["tank_large.raw"])
+    wave = rawfile.read(path)
+    time = wave["time"]
+    half = 0.5 * supply()
+    admittance = np.zeros((model.CODES, HARMONICS), complex)
+    for code in range(model.CODES):
+        end = LARGE_SETTLE + (code + 1) * LARGE_DWELL - 1e-9
+        middle = np.searchsorted(time, end - LARGE_FIT)
+        held = sum(1 << bit for bit in range(4) if wave[f"v(b{bit})"][middle] > half)
+        if held != code:
+            raise BlockError(f"code {held} in the large-signal window of code {code}")
+        current = measure.harmonic_phasors(time, wave["i(vprobe)"], end - LARGE_FIT, end, CARRIER, HARMONICS)
+        voltage = measure.harmonic_phasors(time, wave["v(tank)"], end - LARGE_FIT, end, CARRIER, HARMONICS)
+        admittance[code] = current / voltage
+    return admittance
+
+
+def large_signal_tanks(swing, buffer, admittance_off, admittance_on):
+    """The tank after calibration (detector off) and during the climb (on), with the rest of the tank under swing.
+
+    The small-signal tank with the detector on gives each code's waveform, under which the bank,
+    detector, coil and PA input are measured again (tank_admittances_large). The buffer keeps its
+    small-signal admittance. The detector-off tank takes the same change from small to large
+    signal, which puts the detector's own share at its small-signal value there.
+    """
+    small = model_tank(swing, True, buffer, admittance_on)
+    rest = tank_admittances_large(small["phasors"])
+    own = buffer_admittance()
+    change = rest + own - admittance_on
+    return model_tank(swing, False, buffer, admittance_off + change), model_tank(swing, True, buffer, rest + own)
+

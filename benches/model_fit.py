@@ -99,8 +99,9 @@ def main():
         buffer = pool.submit(blocks.buffer_currents, swing)
         admittance_off = pool.submit(blocks.tank_admittances, False)
         admittance_on = pool.submit(blocks.tank_admittances, True)
-        tank = blocks.model_tank(swing, False, buffer.result(), admittance_off.result())
-        during = blocks.model_tank(swing, True, buffer.result(), admittance_on.result())
+        tanks = pool.submit(lambda: blocks.large_signal_tanks(swing, buffer.result(), admittance_off.result(),
+                                                              admittance_on.result()))
+        tank, during = tanks.result()
         amplitudes = tank["amplitudes"]
         best_code, best = measure.best_of(amplitudes)
         best_run = pool.submit(core_amplitude, best_code, swing)
