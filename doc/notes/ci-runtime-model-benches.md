@@ -76,9 +76,14 @@ cal_yield now draws its decision errors from four offset samples (seeds 1 to 4) 
 form of `doc/notes/offset-short-sample.md`, and takes each spread at its one-sided 90% upper
 bound, so that four samples cannot make the decision look better than it is. It runs 10 000
 calibrations at the nominal tank and 10 000 with the coil and the PA input drawn, which add
-about 5 s of Python. At tt on a machine at a load near 20, a short sample took 104 s of CPU and
-the block runs (oscillator swing, buffer, tank, detector gain and noise) about 70 s, so the bench
-takes about 8 CPU-minutes there. The long sample took 138 s on the same machine against 60 to
-110 s in CI, so in CI the bench should take about 5.5 CPU-minutes a corner. A fifth sample would
-take it past 6. The bench runs two ngspice processes at once (`CAL_YIELD_PARALLEL`, default 2),
-which keeps the four corners' runs within eight cores at CI's tail.
+about 5 s of Python, and it measures the tank again under swing
+(`doc/notes/model-envelope-code.md`).
+
+Run one process at a time at tt, on a machine at a load near 20, the bench took 644 s: four
+offset samples of 102 s of CPU each on average, the tank under swing about 120 s, and the
+oscillator swing, buffer, tank AC, noise and detector gain runs about 110 s. The long offset
+sample took 138 s on the same machine against 60 to 110 s in CI, so in CI the bench should take
+about 7 CPU-minutes a corner, a minute over its share. A fifth sample would add about 70 s, and
+one sample fewer would widen the sigma bound from 2.27 to 3.08 times the sample's own. The bench
+runs two ngspice processes at once (`CAL_YIELD_PARALLEL`, default 2), which keeps the four
+corners' runs within eight cores at CI's tail.
