@@ -114,7 +114,8 @@ def main():
         errors[f"{name}_mean"], errors[f"{name}_sigma"] = confidence.spread(values, CONFIDENCE)
     # each held sample carries half the detector's two-sample variance and one hold's kT/C
     errors["hold_noise"] = 1e-3 * float(np.hypot(noise["detector_mv"] / np.sqrt(2), noise["one_hold_mv"]))
-    compare_noise, swapped_gain = referred_compare_noise(noise["compare_mv"], [values["swapped_gain"] for values in measured])
+    gains = [values["swapped_gain"] for values in measured]
+    compare_noise, swapped_gain = referred_compare_noise(noise["compare_mv"], gains)
     errors["compare_noise"] = 1e-3 * compare_noise
 
     losses, codes = model.calibration_losses(amplitudes, envelopes, DRAWS, SEED, **errors)

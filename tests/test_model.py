@@ -241,7 +241,8 @@ def test_retuned_moves_the_resonance_as_the_parts_say():
 
 def test_retuned_gives_one_tank_per_draw():
     measured = np.ones((16, 3), complex) * 1e-3
-    tanks = model.retuned(measured, HARMONIC_HZ, 5e-9, 7.79, 0.4e-12, np.array([1.05, 1.0, 1.0]), np.array([1.0, 1.0, 1.1]))
+    coil, pa = np.array([1.05, 1.0, 1.0]), np.array([1.0, 1.0, 1.1])
+    tanks = model.retuned(measured, HARMONIC_HZ, 5e-9, 7.79, 0.4e-12, coil, pa)
     assert tanks.shape == (3, 16, 3)
     assert np.allclose(tanks[1], measured)
     # more coil leaves less of its negative susceptance; 40 fF more of PA input adds w 40 fF
