@@ -124,3 +124,26 @@ def test_compare_noise_is_referred_through_the_lowest_gain_in_either_order():
 def test_compare_noise_refuses_a_gain_that_is_no_gain():
     with pytest.raises(ValueError):
         cal_yield.referred_compare_noise(0.46, [0.9, 0.0])
+
+
+# the waveform that holds the tank in model_blocks' large-signal run
+
+import model_blocks  # noqa: E402
+
+
+def pwl_value(line, at):
+    numbers = [float(word) for word in line.split("pwl(")[1].rstrip(")").split()]
+    times, values = numbers[0::2], numbers[1::2]
+    return float(np.interp(at, times, values))
+
+
+def test_waveform_source_holds_each_code_in_its_own_window():
+    phasors = np.array([[0.3 + 0.01 * code + 0.1j, -0.02j, 0.001] for code in range(16)])
+    lines = model_blocks.waveform_source(phasors, 50e-9, 30e-9)
+    real = next(line for line in lines if line.startswith("Vre0 "))
+    imaginary = next(line for line in lines if line.startswith("Vim1 "))
+    for code in (0, 7, 8, 15):
+        middle = 50e-9 + code * 30e-9 + 15e-9 if code else 20e-9
+        assert pwl_value(real, middle) == pytest.approx(0.3 + 0.01 * code)
+        assert pwl_value(imaginary, middle) == pytest.approx(-0.02)
+    assert lines[-1].startswith("Bwave wave 0 V = v(vdd) + v(re0) * cos(")
