@@ -13,28 +13,28 @@ The figures below are from the model with its tank measured under swing
 samples at their 90% upper bounds. At tt the drawn parts move the tank's peak from code 7 to
 anywhere from code 4 to 9.
 
-| Figure (10 000 calibrations) | tt | fast_hot |
-|---|---|---|
-| `within_3pct_pct`, nominal parts | 100.00% (99.96 to 100.00%) | 100.00% (99.96 to 100.00%) |
-| `tolerance_within_3pct_pct` | 99.32% (99.14 to 99.47%) | 95.94% (95.53 to 96.32%) |
-| `tolerance_exact_within_3pct_pct`, decisions without error | 98.45% | 99.94% |
-| `tolerance_worst_loss_pct` | 5.22% | 11.04% |
-| offset sigma drawn (sample of four) | 3.38 mV (1.49) | 3.92 mV (1.73) |
+| Figure (10 000 calibrations) | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| `within_3pct_pct`, nominal parts | 100.00% (99.96 to 100.00%) | 100.00% (99.96 to 100.00%) | 100.00% (99.96 to 100.00%) |
+| `tolerance_within_3pct_pct` | 99.32% (99.14 to 99.47%) | 99.70% (99.57 to 99.80%) | 95.94% (95.53 to 96.32%) |
+| `tolerance_exact_within_3pct_pct`, decisions without error | 98.45% | 98.57% | 99.94% |
+| `tolerance_worst_loss_pct` | 5.22% | 3.80% | 11.04% |
+| offset sigma drawn (sample of four) | 3.38 mV (1.49) | 3.07 mV (1.36) | 3.92 mV (1.73) |
 
 The row `cal_yield_tolerance` is missed at fast_hot, where the decision is what loses. Four
 samples bound the offset's sigma at 2.27 times their own, and a dead band near 10 mV stops some
 climbs several codes short. To see how much of the miss is the small count, the blocks that the
 runs saved (tank admittances small and large, buffer currents, swing and detector gain) were
 replayed outside the bench with the thresholds of the recorded 30-sample runs
-(`runs/offset-CORNER.txt`, the deck's long form):
+(`runs/offset-CORNER.txt`, the deck's long form, 29 samples at slow_cold):
 
-| Decision errors | tt nominal | tt tolerance | fast_hot nominal | fast_hot tolerance |
-|---|---|---|---|---|
-| 30 samples, as measured | 100.00% | 99.43% | 100.00% | 99.81% |
-| 30 samples, 90% bounds | 100.00% | 99.45% | 100.00% | 99.43% |
-| the bench's four samples, 90% bounds | 100.00% | 99.32% | 100.00% | 95.94% |
+| Decision errors | tt nominal | tt tolerance | slow_cold tolerance | fast_hot nominal | fast_hot tolerance |
+|---|---|---|---|---|---|
+| 30 samples, as measured | 100.00% | 99.43% | 99.25% | 100.00% | 99.81% |
+| 30 samples, 90% bounds | 100.00% | 99.45% | 99.43% | 100.00% | 99.43% |
+| the bench's four samples, 90% bounds | 100.00% | 99.32% | 99.70% | 100.00% | 95.94% |
 
-At tt the climb loses even with exact decisions, since it then always stops on the envelope's
+At tt and slow_cold the climb loses even with exact decisions, since it then always stops on the envelope's
 own best code, which lies about half a code below the amplitude's (the design review's case 18).
 Where a draw puts the amplitude's peak between two codes, the envelope's best code is the lower
 one and can be 3 to 5% down. The decision errors let some climbs run one code further, which
