@@ -105,7 +105,9 @@ def offset_figures(header, netlist, workdir, seed, form="short"):
         if method == "gear" or "Timestep too small" not in str(error):
             raise
         method = "gear"
+        (folder / "offset.log").rename(folder / "offset_trap.log")
         _, cpu = run_deck(folder, "offset", text, netlist, body.replace(FORMS["short"][0], FORMS["long"][0]))
+        cpu += getattr(error, "cpu_s", 0.0)
     try:
         values = offset_post.figures(folder)
     except (rawfile.RawFileError, measure.MeasureError) as error:

@@ -68,4 +68,9 @@ def run_timed(folder, name, text, outputs=()):
     process.stdout.close()
     _, status, usage = os.wait4(process.pid, 0)
     process.returncode = os.waitstatus_to_exitcode(status)
-    return _check(Path(folder), name, log, process.returncode, outputs), usage.ru_utime + usage.ru_stime
+    cpu = usage.ru_utime + usage.ru_stime
+    try:
+        return _check(Path(folder), name, log, process.returncode, outputs), cpu
+    except SpiceError as error:
+        error.cpu_s = cpu
+        raise

@@ -6,5 +6,7 @@ sample 28 under gear in the recorded run of `make offset-corners`. The node is t
 the detector's mirror and the bleed share with the bench's ideal 10 uA source, and the stop comes
 at a clock edge late in the run. Gear with a relative tolerance of 1e-4 cleared the tt sample, and
 that is what the bench uses. The slow_cold sample still stops, so its record holds 29 samples and
-says so. cal_yield measures seeds 1 to 4, which ran through at tt, slow_cold and fast_hot in the
-short form, and reruns a sample by gear where trapezoidal integration stops.
+says so. cal_yield measures seeds 1 to 4 in the short form, which integrates by the trapezoidal
+rule and reruns a stopped sample by gear. At fast_hot seed 1 stopped under trapezoidal
+integration and ran through by gear; the other eleven samples at tt, slow_cold and fast_hot ran
+through as they were.
