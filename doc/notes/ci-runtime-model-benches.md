@@ -87,3 +87,8 @@ about 7 CPU-minutes a corner, a minute over its share. A fifth sample would add 
 one sample fewer would widen the sigma bound from 2.27 to 3.08 times the sample's own. The bench
 runs two ngspice processes at once (`CAL_YIELD_PARALLEL`, default 2), which keeps the four
 corners' runs within eight cores at CI's tail.
+
+At fast_hot seed 1 stops under trapezoidal integration at 2.30 us (node `ibias`, as in the
+offset timestep note) and is run again by gear, which gives exactly the recorded 30-sample
+figures of that seed. The stopped attempt and the rerun took 187 s of CPU together, so fast_hot's
+bench costs about 85 s more than the other corners'.
