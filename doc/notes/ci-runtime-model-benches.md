@@ -69,3 +69,26 @@ ff4acd4, which changed only documents, took 1786 s. CI meets its 30-minute aim i
 take it over. A further cut would have to come from `calibrate` (a third of the CPU), which
 simulates the whole circuit from enable as the specification asks, or from `decide`'s 30
 samples, whose 50 ps steps already sit at the resolution that the default tolerance allows.
+
+## cal_yield with bounded spreads
+
+cal_yield now draws its decision errors from four offset samples (seeds 1 to 4) in the short
+form of `doc/notes/offset-short-sample.md`, and takes each spread at its one-sided 90% upper
+bound, so that four samples cannot make the decision look better than it is. It runs 10 000
+calibrations at the nominal tank and 10 000 with the coil and the PA input drawn, which add
+about 5 s of Python, and it measures the tank again under swing
+(`doc/notes/model-envelope-code.md`).
+
+Run one process at a time at tt, on a machine at a load near 20, the bench took 644 s: four
+offset samples of 102 s of CPU each on average, the tank under swing about 120 s, and the
+oscillator swing, buffer, tank AC, noise and detector gain runs about 110 s. The long offset
+sample took 138 s on the same machine against 60 to 110 s in CI, so in CI the bench should take
+about 7 CPU-minutes a corner, a minute over its share. A fifth sample would add about 70 s, and
+one sample fewer would widen the sigma bound from 2.27 to 3.08 times the sample's own. The bench
+runs two ngspice processes at once (`CAL_YIELD_PARALLEL`, default 2), which keeps the four
+corners' runs within eight cores at CI's tail.
+
+At fast_hot seed 1 stops under trapezoidal integration at 2.30 us (node `ibias`, as in the
+offset timestep note) and is run again by gear, which gives exactly the recorded 30-sample
+figures of that seed. The stopped attempt and the rerun took 187 s of CPU together, so fast_hot's
+bench costs about 85 s more than the other corners'.
