@@ -228,14 +228,44 @@ def leeson_loaded(series_noise, motional_power, loaded_q, carrier_hz, motional_h
     return noise_factor, motional_power / motional_ohm * loaded_ohm, loaded_ohm
 
 
-def leeson_dbc(offset_hz, carrier_hz, loaded_q, noise_factor, signal_power_w, temp_c=27.0):
-    """Leeson's single-sideband phase noise, L(df) = 10 log10[(2 F k T / Ps)(1 + (f0 / (2 QL df))^2)].
+def leeson_dbc(offset_hz, carrier_hz, loaded_q, noise_factor, signal_power_w, temp_c=27.0, flicker_hz=0.0):
+    """Leeson's single-sideband phase noise with a flicker corner fc,
+    L(df) = 10 log10[(2 F k T / Ps)(1 + (f0 / (2 QL df))^2)(1 + fc / df)].
 
-    No flicker corner: the estimate is for offsets far above the sustaining amplifier's 1/f corner.
+    flicker_hz is the 1/f corner of the noise that reaches the resonator. At 0 the factor is 1 and
+    the estimate holds only far above the sustaining amplifier's own corner. Below fc the factor
+    is Leeson's empirical fit of the 1/df^3 region, so a figure there is less sure than one above.
     """
     if min(offset_hz, carrier_hz, loaded_q, noise_factor, signal_power_w) <= 0:
         raise ValueError("Leeson's expression needs positive offset, carrier, Q, F and power")
+    if flicker_hz < 0:
+        raise ValueError("a flicker corner cannot be negative")
     kelvin = temp_c + 273.15
     floor = 2.0 * noise_factor * BOLTZMANN * kelvin / signal_power_w
     slope = (carrier_hz / (2.0 * loaded_q * offset_hz)) ** 2
-    return 10.0 * math.log10(floor * (1.0 + slope))
+    return 10.0 * math.log10(floor * (1.0 + slope) * (1.0 + flicker_hz / offset_hz))
+
+
+def flicker_corner(frequency_hz, excess):
+    """Where a density of the form floor (1 + excess) falls to twice its floor, in Hz.
+
+    excess is the density above the white floor over the floor, sampled at frequency_hz in any
+    order. The corner is the highest crossing of excess = 1, found by straight-line
+    interpolation of log(excess) against log(f) between the two samples around it, so a pure
+    fc / f reads fc exactly. A sweep that never crosses 1 has no corner within it.
+    """
+    frequency_hz = np.asarray(frequency_hz, dtype=float)
+    excess = np.asarray(excess, dtype=float)
+    if frequency_hz.shape != excess.shape or len(frequency_hz) < 2 or min(frequency_hz) <= 0:
+        raise ValueError("a corner needs two or more positive frequencies, each with its excess")
+    order = np.argsort(frequency_hz)
+    frequency_hz, excess = frequency_hz[order], excess[order]
+    above = np.flatnonzero(excess[:-1] >= 1.0) if excess[-1] < 1.0 else []
+    if not len(above):
+        raise ValueError("the excess does not fall through 1 within the sweep")
+    low = above[-1]
+    high = low + 1
+    logs = np.log(np.maximum(excess[[low, high]], 1e-300))
+    share = logs[0] / (logs[0] - logs[1])
+    span = np.log(frequency_hz[[low, high]])
+    return float(np.exp(span[0] + share * (span[1] - span[0])))

@@ -48,6 +48,67 @@ def test_leeson_refuses_non_positive_inputs(bad):
         model.leeson_dbc(*bad)
 
 
+# Leeson's flicker factor (1 + fc / df), worked by hand on the same case:
+#   at df = fc the factor is 2, +3.0103 dB: L(1 MHz) with fc = 1 MHz is -153.2435
+#   at df = fc / 10 it is 11, +10.4139 dB: L(100 kHz) with fc = 1 MHz is -126.4871
+def test_leeson_flicker_at_the_corner_doubles_the_density():
+    white = model.leeson_dbc(1e6, 2.48e9, 500, 4, 1e-3, ROOM)
+    flicker = model.leeson_dbc(1e6, 2.48e9, 500, 4, 1e-3, ROOM, flicker_hz=1e6)
+    assert flicker - white == pytest.approx(3.0103, abs=1e-4)
+    assert flicker == pytest.approx(-153.2435, abs=2e-3)
+
+
+def test_leeson_flicker_a_decade_below_the_corner():
+    white = model.leeson_dbc(1e5, 2.48e9, 500, 4, 1e-3, ROOM)
+    flicker = model.leeson_dbc(1e5, 2.48e9, 500, 4, 1e-3, ROOM, flicker_hz=1e6)
+    assert flicker - white == pytest.approx(10.4139, abs=1e-4)
+    assert flicker == pytest.approx(-126.4871, abs=2e-3)
+
+
+def test_leeson_without_a_corner_is_the_white_estimate():
+    assert model.leeson_dbc(1e6, 2.48e9, 500, 4, 1e-3, ROOM, flicker_hz=0) == pytest.approx(-156.2538, abs=2e-3)
+
+
+def test_leeson_refuses_a_negative_corner():
+    with pytest.raises(ValueError):
+        model.leeson_dbc(1e6, 2.48e9, 500, 4, 1e-3, ROOM, flicker_hz=-1.0)
+
+
+# flicker corner, worked by hand:
+#   excess 4e5 / f on decades from 1 kHz crosses 1 at 400 kHz exactly
+#   excess 3 at 100 kHz and 0.5 at 1 MHz: log10 3 / (log10 3 - log10 0.5) = 0.477121 / 0.778151
+#   = 0.613147 of the decade, so the corner is 10^5.613147 = 410343 Hz
+DECADES = [1e3, 1e4, 1e5, 1e6, 1e7]
+
+
+def test_flicker_corner_of_a_pure_one_over_f():
+    excess = [400, 40, 4, 0.4, 0.04]
+    assert model.flicker_corner(DECADES, excess) == pytest.approx(4e5, rel=1e-9)
+
+
+def test_flicker_corner_interpolates_in_log_log():
+    excess = [300, 30, 3, 0.5, 0.05]
+    assert model.flicker_corner(DECADES, excess) == pytest.approx(410343, rel=1e-5)
+
+
+def test_flicker_corner_in_either_order():
+    excess = [300, 30, 3, 0.5, 0.05]
+    assert model.flicker_corner(DECADES[::-1], excess[::-1]) == pytest.approx(410343, rel=1e-5)
+
+
+def test_flicker_corner_takes_the_highest_crossing():
+    # a bump at 1 MHz crosses 1 three times; the corner is the last fall, 1 MHz to 10 MHz,
+    # where 2 falls to 0.2: log10 2 / 1 = 0.30103 of the decade, so 10^6.30103 = 2e6
+    excess = [4, 0.5, 0.5, 2, 0.2]
+    assert model.flicker_corner(DECADES, excess) == pytest.approx(2e6, rel=1e-6)
+
+
+@pytest.mark.parametrize("excess", [[0.9, 0.5, 0.1, 0.01, 0.001], [9, 8, 7, 6, 5]])
+def test_flicker_corner_outside_the_sweep_is_refused(excess):
+    with pytest.raises(ValueError):
+        model.flicker_corner(DECADES, excess)
+
+
 # tank
 
 def test_detuning_is_two_q_df_over_f_near_resonance():
