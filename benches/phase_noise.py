@@ -2,7 +2,8 @@
 """phase_noise: Leeson estimate of the Pierce oscillator's phase noise from its steady state, .ac and .noise.
 
 Every figure is an estimate, Leeson's model fed with a transient's carrier power, a small-signal
-noise factor and the open loop's phase slope, never a simulated spectrum.
+noise factor, the open loop's phase slope and a flicker corner from .noise at low frequency,
+never a simulated spectrum.
 """
 import os
 import re
@@ -15,7 +16,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from latos import measure, rawfile, spice  # noqa: E402
 from latos.spice import signoff_files  # noqa: E402
-from latos.model import BOLTZMANN, leeson_dbc, leeson_loaded  # noqa: E402
+from latos.model import BOLTZMANN, flicker_corner, leeson_dbc, leeson_loaded  # noqa: E402
 from osc_loop import offchip, osc_load  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -29,6 +30,12 @@ AC_GHZ = (2.438, 2.500)           # around the bare resonator's fs (2.440) and f
 AC_POINTS = 2481                  # 25 kHz steps against a loaded bandwidth of about 5 MHz
 PORTS = ["xi", "xo", "xosc.gate", "osc"]
 RPPD_CHECK = "w=0.5u l=110u"      # the feedback resistor's geometry
+SWEEP_HZ = (1e3, 1e9)             # low-frequency noise sweep
+SWEEP_PER_DECADE = 20
+# a flicker source and the white sources that sit exactly where it does, by mechanism name
+# (PSP's drain current noise, and the flicker of SPICE's own resistor)
+COLOCATED = {"flicker": ("idid", "ididedge"), "1overf": ("thermal",)}
+OFFSETS = [(1e5, "100khz"), (1e6, "1mhz"), (1e7, "10mhz")]
 
 
 def fail(message):
@@ -129,6 +136,16 @@ def noise_deck(parts, carrier):
               f"noise v(m1,m2) vser lin 1 {carrier:.9g} {carrier:.9g} 1",
               "setplot noise2", "write pn_noise.raw inoise_spectrum onoise_spectrum",
               "print all", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def sweep_deck(parts):
+    """Noise referred to Vser from 1 kHz to 1 GHz, with every device's share at every point."""
+    lines = ["* phase_noise: low-frequency noise of the closed network at its DC operating point"]
+    lines += circuit(parts, series_ac=1)
+    lines += [".option sparse", ".control", "op",
+              f"noise v(m1,m2) vser dec {SWEEP_PER_DECADE} {SWEEP_HZ[0]:g} {SWEEP_HZ[1]:g} 1",
+              "setplot noise1", "set filetype=binary", "write pn_sweep.raw", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -285,13 +302,101 @@ def noise_figures(log, kelvin, parts):
     accounted = sum(devices.values()) / total
     rx_share = devices.get("rx", 0.0) / total
     rppd = {name: value / total for name, value in devices.items() if re.search(r"\.xr(fb|pi|po)\.", name)}
-    return {"series": series, "rx_share": rx_share, "rppd": rppd, "devices": devices, "total": total,
+    return {"series": series, "rx_share": rx_share, "rppd": rppd, "devices": devices, "total": total, "table": table,
             "accounted": accounted, "rppd_ratio": rppd_ratio, "rppd_ohm": resistance}
+
+
+def noise_columns(path):
+    """Names and columns of a real binary raw file, with repeated names kept.
+
+    The kit's PSP devices list two noise sources named flicker, and a table keyed by name
+    would keep only one of them.
+    """
+    names, points = [], None
+    with open(path, "rb") as handle:
+        while True:
+            line = handle.readline()
+            if not line:
+                fail(f"{path.name} ends in its header")
+            key, _, value = line.decode("latin-1").partition(":")
+            key = key.strip().lower()
+            if key == "no. points":
+                points = int(value)
+            elif key == "no. variables":
+                count = int(value)
+            elif key == "variables":
+                names = [handle.readline().decode("latin-1").split()[1].lower() for _ in range(count)]
+            elif key == "binary":
+                break
+        data = np.frombuffer(handle.read(), dtype="<f8")
+    if not names or points is None or len(data) < points * len(names):
+        fail(f"{path.name} is not a whole real raw file")
+    return names, data[:points * len(names)].reshape(points, len(names))
+
+
+def flicker_figures(carrier_table, carrier_total):
+    """1/f corner of the noise that reaches the resonator, from the low-frequency sweep.
+
+    Each device's flicker over the white noise at the same place in the same device (the
+    channel's, for a MOS) is a ratio that the network cannot change. Weighted by the share that
+    the device's white source has of all the series noise at the carrier, the ratios add up to
+    the excess over the white floor of the resonator's noise; the corner is where that excess
+    is 1, so that the density is twice its floor. The series-referred spectrum itself is kept
+    for comparison and for the plot.
+    """
+    _, _, work = signoff_files()
+    names, data = noise_columns(work / "pn_sweep.raw")
+    frequency = data[:, names.index("frequency")]
+    density = {}
+    for column, name in enumerate(names):
+        if name.startswith("onoise_") and name != "onoise_spectrum":
+            key = name[len("onoise_"):]
+            density[key] = density.get(key, 0.0) + data[:, column] ** 2
+    output = data[:, names.index("onoise_spectrum")] ** 2
+    series = data[:, names.index("inoise_spectrum")] ** 2
+
+    excess = np.zeros_like(frequency)
+    devices = []
+    for key in density:
+        for flicker, partners in COLOCATED.items():
+            device, _, mechanism = key.rpartition("_")
+            if mechanism != flicker:
+                continue
+            white = sum(density.get(f"{device}_{partner}", 0.0) for partner in partners)
+            weight = sum(carrier_table.get(f"{device}_{partner}", 0.0) for partner in partners) / carrier_total
+            if not np.all(white > 0):
+                continue
+            ratio = density[key] / white
+            excess += weight * ratio
+            devices.append((device, weight, float(np.median(ratio * frequency))))
+    if not devices:
+        fail("the sweep holds no flicker source")
+    try:
+        corner = flicker_corner(frequency, excess)
+    except ValueError:
+        fail(f"the excess over the white floor does not fall through 1 between "
+             f"{SWEEP_HZ[0]:g} and {SWEEP_HZ[1]:g} Hz")
+    slope = np.polyfit(np.log10(frequency), np.log10(excess), 1)[0]
+
+    # the feedback resistor's share of the series-referred spectrum, the part that a corner
+    # read off that spectrum would take for flicker
+    feedback = sum(value for key, value in density.items() if ".xrfb." in key and "_" not in key)
+    with open(work / "pn_lowfreq.csv", "w") as handle:
+        handle.write("# low-frequency noise in series with the motional branch, phase_noise bench\n")
+        handle.write("# series_v2_hz is ngspice's input noise, which reads low where the gain to v(m1,m2) "
+                     "is under 1e-10 (below about 30 kHz)\n")
+        handle.write("frequency_hz,series_v2_hz,feedback_share,resonator_excess\n")
+        for row in zip(frequency, series, feedback / output, excess):
+            handle.write(",".join(f"{value:.6g}" for value in row) + "\n")
+    index = int(np.argmin(abs(np.log(frequency / 1e5))))
+    return {"corner": corner, "slope": slope, "devices": devices,
+            "series_100khz": float(series[index]), "feedback_100khz": float(feedback[index] / output[index])}
 
 
 def main():
     _, _, work = signoff_files()
-    for name in ["pn_tran.raw", "pn_tran2.raw", "pn_noise.raw", "pn_rcheck.raw"] + [f"pn_port{k}.raw" for k in range(len(PORTS))]:
+    stale = ["pn_tran.raw", "pn_tran2.raw", "pn_noise.raw", "pn_rcheck.raw", "pn_sweep.raw", "pn_lowfreq.csv"]
+    for name in stale + [f"pn_port{k}.raw" for k in range(len(PORTS))]:
         (work / name).unlink(missing_ok=True)
     parts = offchip()
     kelvin = temperature() + 273.15
@@ -327,8 +432,11 @@ def figures_from(parts, kelvin, tran):
     # the chip's noise is broadband around the carrier, so the open loop's f0 serves for it
     noise = run("pn_noise.sp", noise_deck(parts, loop_f0))
     noise_log = finish(noise, "pn_noise.sp", ["pn_noise.raw", "pn_rcheck.raw"])
-    if re.search(r"(?i)using klu", noise_log) or not re.search(r"(?i)using sparse", noise_log):
-        fail("the noise deck did not run on the Sparse solver")
+    sweep = run("pn_sweep.sp", sweep_deck(parts))
+    sweep_log = finish(sweep, "pn_sweep.sp", ["pn_sweep.raw"])
+    for log in (noise_log, sweep_log):
+        if re.search(r"(?i)using klu", log) or not re.search(r"(?i)using sparse", log):
+            fail("a noise deck did not run on the Sparse solver")
     finish(tran, "pn_tran.sp", ["pn_tran.raw"])
 
     state = steady_state(parts, "pn_tran")
@@ -360,18 +468,22 @@ def figures_from(parts, kelvin, tran):
     noise_factor, signal_power, loaded_r = leeson_loaded(series, state["power"], loaded_q, carrier,
                                                             lx, rx, temp_c)
 
-    def at(offset):
-        """Leeson estimate of L(offset) in dBc/Hz."""
-        return leeson_dbc(offset, carrier, loaded_q, noise_factor, signal_power, temp_c)
+    flicker = flicker_figures(figures["table"], figures["total"])
+    corner = flicker["corner"]
+
+    def at(offset, flicker_hz=corner):
+        """Leeson estimate of L(offset) in dBc/Hz, with the flicker factor unless told 0."""
+        return leeson_dbc(offset, carrier, loaded_q, noise_factor, signal_power, temp_c, flicker_hz)
 
     with open(work / "phase_noise.csv", "w") as handle:
         handle.write("# Leeson estimate of L(df), phase_noise bench (an estimate, not a simulated spectrum)\n")
-        handle.write("offset_hz,l_dbc_hz\n")
+        handle.write(f"# flicker corner {corner:.6g} Hz; below_corner marks offsets under it\n")
+        handle.write("offset_hz,l_dbc_hz,l_white_dbc_hz,below_corner\n")
         for offset in np.logspace(4, 8, 41):
-            handle.write(f"{offset:.6g},{at(offset):.3f}\n")
+            handle.write(f"{offset:.6g},{at(offset):.3f},{at(offset, 0):.3f},{int(offset < corner)}\n")
 
     # comment lines, then the figures; every figure below is an estimate (Leeson's model on a
-    # small-signal F and QL and a transient's carrier power), none a simulated spectrum
+    # small-signal F, QL and flicker corner and a transient's carrier power), none a simulated spectrum
     print(f"# steady state: Im {state['amplitude'] * 1e3:.3f} mA peak, osc swing "
           f"{state['swing'] * 1e3:.1f} mV, supply {state['supply'] * 1e3:.3f} mA, "
           f"power moved {state['drift_pct']:+.3f}% between the last two windows")
@@ -385,6 +497,12 @@ def figures_from(parts, kelvin, tran):
           + ", ".join(f"{name} {value / figures['total'] * 100:.1f}%" for name, value in top))
     print("# rppd shares: " + ", ".join(f"{name} {value * 100:.2f}%"
                                        for name, value in sorted(figures["rppd"].items())))
+    print(f"# series noise at 100 kHz: {10 * np.log10(flicker['series_100khz'] / series):.1f} dB above the "
+          f"carrier's, {flicker['feedback_100khz'] * 100:.1f}% of it from the feedback resistor")
+    leading = sorted(flicker["devices"], key=lambda item: -item[1] * item[2])[:5]
+    print("# 1/f corners of the channel noise (weight at the carrier): "
+          + ", ".join(f"{name} {fc / 1e6:.2f} MHz ({weight * 100:.1f}%)" for name, weight, fc in leading))
+    print(f"# resonator's excess over its white floor falls as f^{flicker['slope']:.3f} over the sweep")
     print(f"carrier_ghz = {carrier / 1e9:.5f}")
     print(f"loop_zero_phase_ghz = {loop_f0 / 1e9:.5f}")
     print(f"motional_ma = {state['amplitude'] * 1e3:.3f}")
@@ -398,9 +516,13 @@ def figures_from(parts, kelvin, tran):
     print(f"noise_factor = {noise_factor:.3f}")
     print(f"rppd_noise_ratio = {figures['rppd_ratio']:.3f}")
     print(f"rppd_noise_share_pct = {sum(figures['rppd'].values()) * 100:.3f}")
-    print(f"pn_100khz_dbc = {at(1e5):.2f}")
-    print(f"pn_1mhz_dbc = {at(1e6):.2f}")
-    print(f"pn_10mhz_dbc = {at(1e7):.2f}")
+    print(f"flicker_corner_hz = {corner:.4g}")
+    for offset, label in OFFSETS:
+        print(f"pn_{label}_dbc = {at(offset):.2f}")
+    for offset, label in OFFSETS:
+        print(f"pn_{label}_white_dbc = {at(offset, 0):.2f}")
+    for offset, label in OFFSETS:
+        print(f"pn_{label}_flagged = {int(offset < corner)}")
     return 0
 
 
