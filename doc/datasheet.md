@@ -229,13 +229,23 @@ spike at 50 ns is the enable edge coupling into `osc`.
 
 ## Phase noise
 
-The phase noise is an estimate by Leeson's expression, L(df) = 10 log10[(2 F k T / Ps)(1 + (f0 /
-(2 QL df))^2)], with no flicker corner. The `phase_noise` bench takes the carrier power from a
-seeded steady-state run of the oscillator, the noise factor from `.noise` of the sustaining
-amplifier referred to a source in series with the motional branch, and the loaded Q from the
-phase slope of the open loop. F and Ps are both referred to the loaded loss, w0 Lx / QL, so that
-the 1/df^2 part equals the series-noise result whatever QL is. The kit's rppd resistors make their
-full 4kTR in `.noise`, which the bench checks.
+The phase noise is an estimate by Leeson's expression with a flicker corner fc,
+L(df) = 10 log10[(2 F k T / Ps)(1 + (f0 / (2 QL df))^2)(1 + fc / df)]. The `phase_noise` bench
+takes the carrier power from a seeded steady-state run of the oscillator, the noise factor from
+`.noise` of the sustaining amplifier referred to a source in series with the motional branch, and
+the loaded Q from the phase slope of the open loop. F and Ps are both referred to the loaded loss,
+w0 Lx / QL, so that the 1/df^2 part equals the series-noise result whatever QL is. The kit's rppd
+resistors make their full 4kTR in `.noise`, which the bench checks.
+
+The corner comes from a second `.noise` of the same network, swept from 1 kHz to 1 GHz. Each
+device's flicker over its own channel noise is weighted by that channel noise's share of the
+series noise at the carrier, and fc is where the sum makes the density twice its white floor. The
+series-referred spectrum itself cannot be used for this, because below a few MHz it is the
+thermal noise of the feedback resistor that biases the inverter, 38 to 39 dB above the carrier's
+density, and not flicker of the sustaining devices (see the note on the flicker corner of the
+phase-noise estimate). Offsets below fc are flagged, since Leeson's factor there is an
+empirical fit of the 1/df^3 region that leans pessimistic. The bench also prints the estimate
+without the factor (`pn_1mhz_white_dbc` and its neighbours).
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -249,9 +259,23 @@ full 4kTR in `.noise`, which the bench checks.
 | Motional current, peak | 15.3 mA | 14.3 mA | 14.5 mA |
 | Power in Rx | 134 uW | 118 uW | 120 uW |
 
-All are estimates of the `phase_noise` bench in the clean-clone CI run of commit dc2cc3b. The worst corner,
-fast_hot, has 28 dB of margin at 1 MHz. The inverter's two devices make about three quarters of
-the noise in series with the resonator, Rx about a seventh and the pad resistors most of the rest.
+All are estimates of the `phase_noise` bench in the clean-clone CI run of commit dc2cc3b, made
+before the flicker factor, so the rows of L(df) are the white-only estimate. The inverter's two
+devices make about three quarters of the noise in series with the resonator, Rx about a seventh
+and the pad resistors most of the rest.
+
+With the flicker factor, the figures below come from `signoff sim signoff/latos.toml phase_noise
+--corner NAME` at commit 45e0de6, whose carrier, QL, F and Ps match the table above. The corner is set
+by the inverter's PMOS (6.1 to 6.5 MHz on its own) and NMOS (4.7 to 5.2 MHz), which carry about 60%
+of the series noise at the carrier. Both 100 kHz and 1 MHz lie below the corner at every corner and
+are flagged. The worst corner, fast_hot, keeps 21.4 dB of margin at 1 MHz.
+
+| Figure | tt | slow_cold | fast_hot | slow_hot |
+|---|---|---|---|---|
+| Flicker corner fc | 3.67 MHz | 3.26 MHz | 3.61 MHz | 3.16 MHz |
+| L(100 kHz), flagged | -116.3 dBc/Hz | -116.8 dBc/Hz | -115.3 dBc/Hz | -115.9 dBc/Hz |
+| L(1 MHz), flagged | -144.7 dBc/Hz | -145.1 dBc/Hz | -143.6 dBc/Hz | -144.2 dBc/Hz |
+| L(10 MHz) | -158.0 dBc/Hz | -158.4 dBc/Hz | -156.6 dBc/Hz | -157.4 dBc/Hz |
 
 ![Leeson estimate of the phase noise at the three corners](plots/phase_noise.png)
 
