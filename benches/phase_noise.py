@@ -307,31 +307,14 @@ def noise_figures(log, kelvin, parts):
 
 
 def noise_columns(path):
-    """Names and columns of a real binary raw file, with repeated names kept.
-
-    The kit's PSP devices list two noise sources named flicker, and a table keyed by name
-    would keep only one of them.
-    """
-    names, points = [], None
-    with open(path, "rb") as handle:
-        while True:
-            line = handle.readline()
-            if not line:
-                fail(f"{path.name} ends in its header")
-            key, _, value = line.decode("latin-1").partition(":")
-            key = key.strip().lower()
-            if key == "no. points":
-                points = int(value)
-            elif key == "no. variables":
-                count = int(value)
-            elif key == "variables":
-                names = [handle.readline().decode("latin-1").split()[1].lower() for _ in range(count)]
-            elif key == "binary":
-                break
-        data = np.frombuffer(handle.read(), dtype="<f8")
-    if not names or points is None or len(data) < points * len(names):
-        fail(f"{path.name} is not a whole real raw file")
-    return names, data[:points * len(names)].reshape(points, len(names))
+    """Names and columns of a noise raw file, with the repeated names of a device's noise sources kept."""
+    try:
+        names, data = rawfile.read_columns(path)
+    except rawfile.RawFileError as error:
+        fail(str(error))
+    if np.iscomplexobj(data):
+        fail(f"{Path(path).name} is not a real raw file")
+    return names, data
 
 
 def flicker_figures(carrier_table, carrier_total):
