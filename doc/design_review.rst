@@ -179,9 +179,9 @@ Findings
        and crossing. On the extracted core the envelope's best code is one below the amplitude's
        at fast_hot and at two of the three crossings. At the crossing ff, 70 C and 1.08 V,
        ``calibrate`` froze on that lower code, 1.81% below the best fixed code and inside the 3%
-       of ``cal_loss`` (``runs/cal-crossing-fast_hot_low.txt``). A detector that follows the swing or the fundamental is the fix. It
-       changes the block's architecture, so it waits for its own review, and the row stays on the
-       pending list.
+       of ``cal_loss`` (``runs/cal-crossing-fast_hot_low.txt``). A detector that follows the swing
+       is the fix. It was reviewed (cases 19 and 20) and built, but failed at the ss corners
+       (``doc/notes/swing-detector-slow-corners.md``), so the row stays on the pending list.
      - The project's row ``detector_target`` (``sweep.env_code_error``, envelope's best code
        against the amplitude's, detector on, at every corner), and ``cal_loss``.
 
@@ -219,7 +219,10 @@ simulated. Numbering continues the project's table.
        with envn placed at 0.8 V or above where one wide PMOS switches it. The reviewer's model
        then gives 14.4 ns, code 7 reads 8.6 mV above code 8, and the worst loss is 1.7%. The
        bottom switch's injection and dummy must then be checked against the 0.3 mV pedestal line.
-       Not built.
+       Built with both bleeds at 40 uA and a 32 um PMOS bottom switch, and drawn, but not in the
+       product: at the ss corners the held level fell to about 0.36 V, where the comparator's
+       input pair is barely on, and the climb froze on code 8
+       (``doc/notes/swing-detector-slow-corners.md``).
      - ``decide`` at slow_cold with a step whose held sample sits two codes away (9 to 7), printing
        the held difference at 40 ns against its settled value; ``sweep``'s ``env_settle`` taken on
        the held difference; ``calibrate`` at slow_cold with the peak near 6.6; ``cal_loss``.
@@ -231,7 +234,8 @@ simulated. Numbering continues the project's table.
        8.7 mV against 7.5 mV.
      - major
      - The lower switch resistance of case 19 (about 4 kOhm in all, 10 ns, a 0.25 mV shortfall), or
-       idle holds parked near their working voltage. Not built.
+       idle holds parked near their working voltage. The holds are now cleared while idle and
+       precharged for twelve clocks (cases 31 and 32), which serves the present detector too.
      - ``decide`` at slow_cold starting from holds at 0 V, printing the first held difference
        against its settled value; ``calibrate`` at slow_cold with the peak near 8.3.
 
@@ -244,6 +248,136 @@ of 3 ns; the PMOS gate adds 45 to 60 fF at the tank, 1.6 to 2.1 codes, so the lo
 moves from 6 to 4, inside 1 to 14; the three switch phases end within a nanosecond, 10 ns before
 the crossbar closes. The PMOS replica's level, the PMOS follower's power-down state and the
 ``vref`` divider were not given in the change, so they were not reviewed.
+
+Review of the drawn core and the model
+--------------------------------------
+
+The landed circuit with its drawn core, the model and its three benches was reviewed by reading
+the layout script, the GDS and the extracted netlists, the model and its benches, by replaying the
+model on a clean-clone run's own block outputs, and by running ``calibrate`` at ss, 1.08 V and
+70 C with worst-case passives, a corner that the specification's ranges allow and the project had
+not run. Numbering continues the table above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - 21
+     - The first sample depends on where the holds powered up. At ss, 1.08 V and 70 C the
+       operating point leaves both at 0.862 V, above the envelope, and only the detector's bleed
+       pulls the envelope back down, so code 8 is held 65 mV high and the code freezes on 8 with
+       236.4 mV against 268.2 mV at code 6. With the holds started at the supply, tt freezes on 8,
+       4.6% below code 7.
+     - serious
+     - Each hold's top plate is clamped to vss while ``cal_on`` is low (cases 31 and 32 below), so
+       every calibration starts from below the envelope, and both holds track over the last 12
+       clocks of the wait. ``calibrate`` now starts both holds at the supply. At ss, 1.08 V and
+       70 C it froze on code 6 with 267.78 mV and 0.189% below the best fixed code, and at tt on
+       code 7 with 388.5 mV and 0.113% (``signoff sim`` at commit b5525b4, extracted core).
+     - The project's row ``first_sample`` (the first held sample of code 8, holds started at vss and
+       at the supply, every corner; 0.020 mV at tt and 0.031 mV at slow_hot at commit 082e50c);
+       ``calibrate`` from holds at the supply; the corner ``slow_hot`` in both configurations, so
+       every row is judged there.
+   * - 22
+     - ``cal_yield`` drew its decision errors from three mismatch seeds, whose spreads sit far from
+       the 30 recorded samples (residual sigma 0.024 to 0.042 against 0.124 to 0.168 mV). With the
+       30-sample figures fast_hot gives 98.9%, and the compare noise was not divided by the
+       swapped gain.
+     - serious
+     - ``cal_yield`` measures four mismatch samples of the decision at its corner on a shortened
+       offset bench (trapezoidal, ending with its last decision, thresholds within 0.003 mV of the
+       long form on three seeds of four) and draws from the one-sided 90% upper bounds of each
+       spread (chi-square for a sigma, Student t for a mean's magnitude). It runs 10 000 draws,
+       prints the yield with its 95% Clopper-Pearson interval, and divides the compare noise by
+       the lowest swapped gain that its own samples measured.
+     - The locked row ``cal_yield`` at every corner, and the tests of the bounds and the interval
+       against worked values.
+   * - 23
+     - The model's envelope ordered codes 7 and 8 opposite to the transistors at fast_hot, while
+       ``model_agreement`` compared one number. The model's per-code error against the sweep spans
+       -3.9 to +1.8%, far more than the 0.26% envelope difference that decides the row.
+     - serious
+     - ``model_fit`` steps the drawn core through all 16 codes with the detector on, compares
+       amplitude and envelope code by code, and prints the worst error of each. The model's tank
+       is measured again under each code's own swing (bank, detector, coil and PA input), which
+       removed a tilt of the amplitude error from -0.5 to +2.3% across the codes. The lean of the
+       positive peak stays until a swing-following detector works at every corner
+       (``doc/notes/swing-detector-slow-corners.md``).
+     - The project's row ``model_env_code`` (model's envelope best code equal to the core's, every
+       corner), and the locked ``model_agreement``.
+   * - 24
+     - The yield was judged at one tank per corner. With the coil spread by 10% the model gives
+       98.4% at slow_cold.
+     - major
+     - ``cal_yield`` also draws the coil's inductance within 5% and the PA input's capacitance within
+       10% per calibration, uniformly, with the same decision errors, and judges each draw against
+       its own tank's best code.
+     - The project's row ``cal_yield_tolerance`` (at least 99% within 3%, every corner).
+   * - 25
+     - The extracted bank's steps run from 17 to 47 fF, because each bit's divider and drain bus
+       load its drains and neighbouring buses couple, and the dividers draw static current through
+       every bit that is on.
+     - serious
+     - A bank drawn again from one unit slice (a 5.1 um MIM over its own 12 um switch, each drain
+       biased from the bit's line through a 0.15 by 2 um NMOS, the line at vdd/2 while the bit is
+       off and 0 V while it is on) passed the drawn core's sign-off with the smallest x at 0.208 to
+       0.269 over the four corners (clean-clone run of commit ee6ec0b). It has not been run in the
+       whole circuit with the present detector, so the product keeps the first bank, and the
+       finding stays on the pending list.
+     - The pending list, until the redrawn bank and its row ``bank_step`` (smallest step as x = 2 Q
+       df/f, at least 0.18 at every corner, DNL printed) are in the product.
+   * - 26
+     - Each slice reaches its MIM through single vias and a thin riser and returns on a thin rail,
+       an estimated 14 to 42 ohm per slice that no netlist holds, because signoff extracts
+       capacitance only.
+     - serious (estimated)
+     - The redrawn bank of case 25 has via arrays on every slice's path to its MIM and a Metal1
+       and Metal2 source strap tapped under every slice. Its estimate from the GDS and the kit's
+       sheet and via resistances is 5.5 to 5.9 ohm a slice at tt against 47 to 65 ohm for the
+       first bank, and signoff's RC extraction of that layout agreed within 0.15 ohm per part of
+       the path. Not in the product yet.
+     - The pending list.
+   * - 27
+     - The phase-noise estimate has no flicker term. With Leeson's (1 + fc/df) at a 1/f corner
+       of 2 to 10 MHz the estimate moves from -151 to between -146 and -140 dBc/Hz.
+     - major
+     - ``phase_noise`` sweeps the same ``.noise`` from 1 kHz to 1 GHz and takes each device's flicker
+       over its own white noise, weighted by that device's share of the series noise at the
+       carrier. The corner is 3.2 to 3.7 MHz, set by the inverter's devices, and the printed
+       estimate carries Leeson's (1 + fc/df): L(1 MHz) -143.6 to -145.1 dBc/Hz against -150.2 to
+       -151.4 without it (``signoff sim`` at commit 45e0de6). Offsets below the corner, 1 MHz and
+       100 kHz among them, are flagged.
+     - The locked row ``phase_noise`` at every corner, with the factor, and the tests of the factor
+       worked by hand (+3.01 dB at the corner, +10.41 dB a decade below).
+   * - 28
+     - ``make calibrate`` in a fresh clone stopped at the layout script, because only ``.ci/run``
+       installed gdstk.
+     - major
+     - The Makefile installs the packages of ``requirements.txt`` into both Pythons once, as a
+       prerequisite of ``all``.
+     - A fresh clone's ``make calibrate`` with gdstk removed from both Pythons.
+   * - 29
+     - CI took 2567 s on a loaded machine, and a fourth corner adds to it.
+     - major
+     - The benches that do not judge start-up start the oscillator from a seeded motional current:
+       ``sweep`` reaches its first code at 450 ns instead of 900 ns with the swing within 0.01% of
+       its final value, and its figures at tt unchanged (best 392.52 against 392.51 mV;
+       ``freq_pull``, a stretch row, 5.61 against 4.56 ppm, read at code 0 just after the step from
+       code 15). The offset samples of ``cal_yield`` are a quarter shorter (case 22).
+     - CI's time, in the README and the CI-time note.
+   * - 30
+     - Schematic junction areas smaller than drawn, no wire joining the three tank pins, no end
+       dummies on the mirrors, and a slice swap that keeps each bit's count passes LVS.
+     - minor
+     - Built with the redrawn bank of case 25 (junction areas from the extraction, end dummies on
+       the tuned buffer's mirror, the layout script asserting each bit's slice count and centroid)
+       and not in the product yet. The wire joining the three tank pins is not yet a wire load.
+     - The pending list.
 
 Review of the hold clear and the slice-biased bank
 --------------------------------------------------
@@ -290,8 +424,8 @@ capacitance). No circuit was simulated.
      - serious
      - The unit MIM grows to about 5.0 to 5.1 um (23.9 to 25.1 fF at fast_hot), with the bank's
        range rechecked.
-     - The project's row ``bank_step`` (smallest step, x at least 0.18, every corner) and
-       ``bank_range``.
+     - The pending list, until the redrawn bank is in the product. The bank as drawn with the
+       5.1 um unit gave x of 0.208 to 0.269 over the four corners in the drawn core's sign-off.
    * - 34
      - An off slice seen from the tank has Q = w Rd Cx (Cm + Cx)/Cm, 15 to 19 with 52 kOhm, not
        about 40, and at codes 4 to 7 the off slices load the tank with 72 to 115 uS against 23 to

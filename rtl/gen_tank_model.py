@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-CORNERS = ["tt", "slow_cold", "fast_hot"]
+CORNERS = ["tt", "slow_cold", "fast_hot", "slow_hot"]
 FIT_CODES = 4
 
 

@@ -16,7 +16,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from latos import rawfile  # noqa: E402
 
 FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$")
-CORNERS = ["tt", "slow_cold", "fast_hot"]
+CORNERS = ["tt", "slow_cold", "fast_hot", "slow_hot"]
 PERIOD = 1 / 2.4718e9
 
 

@@ -80,12 +80,12 @@ The tests (pytest on the measurement package, then `signoff run` on every config
 
 Both need the machine's tools: ngspice 45 with XSPICE and its Icarus co-simulation (`ivlng`),
 Icarus Verilog, Magic, netgen and KLayout, OpenROAD, OpenSTA and Yosys with the stock
-OpenROAD-flow-scripts under `$FLOW_HOME` (for `latos_cal`'s flow), the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with
-the packages of `requirements.txt`, the Python named by `$PYTHON_EXE` with KLayout's module (the
-layout script draws the kit's PCells through it, and CI adds gdstk to it), and `signoff`, the
-project's sign-off command. `.ci/run` installs the Python
-packages and the Debian packages it uses, checks that the rest is present, builds everything from
-source and runs `make test`. Only a last line of SIGNOFF PASS from `signoff run` is signed off.
+OpenROAD-flow-scripts under `$FLOW_HOME` (for `latos_cal`'s flow), the IHP SG13G2 kit under
+`$PDK_ROOT`, Python 3, the Python named by `$PYTHON_EXE` with KLayout's module (the layout script
+draws the kit's PCells through it), and `signoff`, the project's sign-off command. The first
+`make` installs the packages of `requirements.txt` into Python 3 and gdstk into `$PYTHON_EXE`, once.
+`.ci/run` installs the Debian packages it uses, checks that the rest is present, builds everything
+from source and runs `make test`. Only a last line of SIGNOFF PASS from `signoff run` is signed off.
 Until then every unmet row and every part not yet built stands in `signoff/pending` with its
 reason, and CI prints that list.
 

@@ -28,8 +28,10 @@ resonator at 2.472 GHz, inside the 2.4 to 2.4835 GHz band at every corner.
 ## Operation
 
 When `en` rises the oscillator starts from an enable kick and settles within about 0.6 us. The
-calibrator waits 64 clocks (1.28 us) with the bank at code 8, then holds the envelope of code 8
-on track-and-hold A and tries code 9 on B. Each step is compared twice on the StrongARM, straight
+calibrator waits 64 clocks (1.28 us) with the bank at code 8. While it is idle both
+track-and-holds are cleared to vss, so a calibration never starts from a hold that powered up
+above the envelope, and both track over the last 12 clocks of the wait. The calibrator then holds
+the envelope of code 8 on track-and-hold A and tries code 9 on B. Each step is compared twice on the StrongARM, straight
 and through the swapped crossbar, and only two agreeing "higher" decisions count as a rise, so the
 comparator's own offset cancels into a dead band. The climb goes on upward while the tank rises.
 If the very first step does not rise it tries code 7 against the sample of code 8 and goes down.
@@ -70,7 +72,9 @@ With `man` high the bank takes `code_in` at once and the calibrator is cleared. 
 | Bias | 10 uA into `ibias` |
 
 The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, worst-case resistors and
-capacitors) and fast_hot (ff, 1.32 V, 70 C, best-case resistors and capacitors).
+capacitors), fast_hot (ff, 1.32 V, 70 C, best-case resistors and capacitors) and slow_hot (ss,
+1.08 V, 70 C, worst-case resistors and capacitors). slow_hot is the weakest corner for amplitude
+and the one where the holds once powered up above the envelope.
 
 ## Electrical characteristics
 
@@ -177,26 +181,30 @@ clean-clone CI run of commit dc2cc3b and drew from them.
 ### Model
 
 `latos/model.py` builds the tank at each corner from block simulations that the bench runs at
-that corner: the small-signal admittance at the tank node for every code (buffer, bank, detector,
-coil and PA input), the buffer's harmonic currents into a tank held at its DC level at three
-drives around the oscillator's swing, and that swing itself from a seeded steady-state run of the
-oscillator. The tank voltage per code is the buffer's current times the tank's impedance at each
-harmonic, so the model gives both the swing and the positive peak that the detector follows. The
-detector's gain comes from a short run on the model's own best-code waveform. The climb is the
-logic's, step for step, with the measured offset, residual, bias and noise drawn for each of 1000
-calibrations.
+that corner: the admittance at the tank node for every code, the buffer's harmonic currents into
+a tank held at its DC level at three drives around the oscillator's swing, and that swing itself
+from a seeded steady-state run of the oscillator. The small-signal admittance gives each code's
+waveform, and the bank, detector, coil and PA input are then measured again under that waveform,
+the codes stepped in one run, because at zero swing they are linearised at the wrong point (the
+amplitude error tilted from -0.5% to +2.3% across the codes without it). The tank voltage per code
+is the buffer's current times the tank's impedance at each harmonic, so the model gives both the
+swing and the positive peak that the detector follows. The detector's gain comes from a short run
+on the model's own best-code waveform. The climb is the logic's, step for step.
 
-The model's best-code amplitude agrees with a short run of the extracted core at that code within
-0.80, 0.77 and 1.13% at tt, slow_cold and fast_hot (`model_agreement`, clean-clone CI run of
-commit dc2cc3b). The model puts the best code at 7, 6 and 8, as the extracted sweep does, with
-384.9, 317.2 and 385.0 mV against 381.9, 314.8 and 380.7 mV on the core, and its bank step is
-27.0, 30.1 and 23.9 fF, as the extraction gives. The model also shows where the design is thin.
-The envelope peaks 0.55 to 0.65 codes below the amplitude at every corner, so the calibrated code
-lands one below the best whenever the tank's peak falls just above a code. At the chip's own tank
-this costs nothing at tt and slow_cold and 0.4% of the calibrations at fast_hot (`cal_yield`
-99.6%). With the tank's peak moved to random codes, as the logic's testbench does, about 3% of
-calibrations lose more than 3%. A detector that follows the swing would remove this and is not
-built.
+`cal_yield` draws 10 000 calibrations. Its decision errors come from four mismatch samples of
+the decision circuit at the corner, each spread taken at its one-sided 90% upper bound
+(chi-square for a sigma, Student t for a mean), the noise from `.noise` of the decision chain, and
+the compare noise divided by the lowest swapped gain that its samples showed. The figure is
+printed with its 95% Clopper-Pearson interval. `cal_yield_tolerance` runs the same calibrations
+with the off-chip coil's inductance drawn within 5% and the PA input's capacitance within 10% for
+each calibration, and judges each against the best code of its own tank. With four samples the
+bounds are wide (the offset sigma drawn is more than twice the samples' own), and the envelope
+peaks about half a code below the amplitude, so at fast_hot this row is not met.
+
+`model_fit` compares the model with the drawn core stepped through all 16 codes with the detector
+on, amplitude and envelope code by code, and with a short run of the core at the model's best code
+(`model_agreement`). The row `model_env_code` holds the model's envelope best code equal to the
+core's at every corner.
 
 ### Calibration logic
 

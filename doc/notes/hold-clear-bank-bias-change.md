@@ -61,3 +61,17 @@ wire, about 50 fF at the drain): about 2 pi 2.48 GHz 52 kohm 50 fF, a Q near 40 
 alike, where a bit's shared 51 kohm divider today loads bit 3's merged drains with a Q near 6.
 When a bit turns off, its drains recharge from 0 V to vdd/2 through `Rd` and R1 with a time
 constant near 52 kohm times 50 fF per slice (2.6 ns) plus R1 and R2 in parallel (52 kohm) times the bit's slices, up to about 21 ns for bit 3.
+
+## Review and what was built
+
+The change was reviewed before it was built (cases 31 to 34 of the design review). The review
+found the four-clock precharge too short from the cleared level, because both holds track at once
+and the followers' last approach runs at their bleed current, so the precharge became 12 clocks.
+It also corrected the step and the off slice's Q given above: each drain's own resistor end adds
+about 5 fF, which takes the step at fast_hot below x = 0.18 with a 4.8 um MIM, and an off slice
+seen from the tank has a Q of 15 to 19, not 40.
+
+The clear is built and is in the product. A bank built with the review's fixes (a 5.1 um unit,
+each drain biased through a weak 0.15 by 2 um NMOS instead of the resistor) passed the drawn
+core's sign-off at four corners but has not been run in the whole circuit with the present
+detector, so it is not in the product yet.
