@@ -29,35 +29,34 @@ The tank therefore lands on the carrier whatever the corner or the wiring adds.
 
 The buffer, its bank and the envelope detector are drawn (`layout/core.py`), pass DRC and LVS, and
 every bench of the whole circuit simulates them from their extraction. The oscillator, the
-track-and-holds, the comparator and the bias stay schematics. The figures below come from one
-`.ci/run` of commit dc2cc3b in a clean clone (2026-12-21, 1748 s on 8 cores). The typical corner
-(tt) is 1.2 V and 27 C, slow_cold is ss at 1.08 V and 0 C with worst-case passives, and fast_hot
-is ff at 1.32 V and 70 C with best-case passives. The datasheet, `doc/datasheet.md`, gives every
-row at each corner with its source, the pins, the operating conditions, the decision's offset and
-noise, the phase noise, the flow and the plots.
+track-and-holds, the comparator and the bias stay schematics. The typical corner (tt) is 1.2 V and
+27 C, slow_cold is ss at 1.08 V and 0 C with worst-case passives, fast_hot is ff at 1.32 V and 70 C
+with best-case passives, and slow_hot is ss at 1.08 V and 70 C with worst-case passives, the
+weakest corner for amplitude. The figures below come from a `.ci/run` of commit 3ebdaef in a clean
+clone with an empty HOME (2026-12-21), read from its bench logs before the run had finished. The
+datasheet, `doc/datasheet.md`, gives every row at each corner with its source, the pins, the
+operating conditions, the decision's offset and noise, the phase noise, the flow and the plots; its
+generated tables are still those of the three-corner run of commit dc2cc3b.
 
-| Row | Figure | Limit | tt | slow_cold | fast_hot |
-|---|---|---|---|---|---|
-| `main` | PA-input amplitude after calibration, whole circuit (extracted core) | at least 250 mV | 388.5 mV | 310.8 mV | 381.7 mV |
-| `cal_loss` | calibrated amplitude below the best fixed code | at most 3 % | 0.11 % | 0.17 % | 2.28 % |
-| `cal_time` | code frozen after calibration start | at most 1.2 us | 0.32 us | 0.42 us | 0.32 us |
-| `power` | oscillator and buffer power after calibration | at most 2.5 mW | 1.40 mW | | |
-| `decision` | resolved amplitude step, worst of 30 mismatch samples | at most 7.5 mV | 6.02 mV | | |
-| `phase_noise` | L(1 MHz), Leeson estimate from .noise (model) | at most -122 dBc/Hz | -151.3 | -151.4 | -150.2 |
-| `cal_yield` | calibrations within 3% of the best code, 1000 draws (model) | at least 99 % | 100 % | 100 % | 99.6 % |
-| `model_agreement` | model against the extracted core, best-code amplitude | at most 10 % | 0.80 % | 0.77 % | 1.13 % |
-| `flow_setup`, `flow_hold` | worst slack of `latos_cal` after the stock OpenROAD flow, slow and fast | at least 0 ns | 3.44 ns, 0.131 ns | | |
-| `detector_target` | envelope's best code off the amplitude's (project row) | 0 codes | 0 | 0 | 1, pending |
+| Row | Figure | Limit | tt | slow_cold | fast_hot | slow_hot |
+|---|---|---|---|---|---|---|
+| `main` | PA-input amplitude after calibration, whole circuit (extracted core) | at least 250 mV | 388.50 mV | 310.83 mV | 381.66 mV | 267.78 mV |
+| `cal_loss` | calibrated amplitude below the best fixed code | at most 3 % | 0.11 % | 0.17 % | 2.28 % | 0.19 % |
+| `cal_time` | code frozen after calibration start | at most 1.2 us | 0.32 us | 0.42 us | 0.32 us | 0.42 us |
+| `power` | oscillator and buffer power after calibration | at most 2.5 mW | 1.40 mW | | | |
+| `best_amplitude` | best fixed code at the PA input (extracted core) | at least 250 mV | 392.52 mV | 315.98 mV | 393.04 mV | 271.79 mV |
+| `detector_target` | envelope's best code off the amplitude's (project row) | 0 codes | 0 | 0 | 1, pending | 0 |
+| `phase_noise` | L(1 MHz), Leeson estimate with its flicker corner (model, commit 45e0de6) | at most -122 dBc/Hz | -144.7 | -145.1 | -143.6 | -144.2 |
 
-`signoff run signoff/core.toml` ends in SIGNOFF PASS and `signoff run signoff/latos.toml` in
-SIGNOFF OPEN, with only `detector_target` open. The drawn core's planted layout fault and the
-whole circuit's three planted faults (a slip in the oscillator, one in the bank's netlist that
-moves the model's `cal_yield`, and one in the logic) are caught. What the circuit
-still misses stands in `signoff/pending`. The corner crossings and the decision's offset over 30
-mismatch samples at each corner are recorded in `runs/` (`make crossings`, `make cal-crossing`,
-`make offset-corners`). CI took 29 minutes against its 30-minute aim, with little margin on a
-slow day (`doc/notes/ci-runtime-model-benches.md`), and one `calibrate` corner alone takes about
-19 minutes on one core of the loaded machine, so that bench has a 60-minute time-out.
+`calibrate` starts both track-and-holds at the supply, the power-up level that once froze the
+climb, and the logic clears them while the calibrator is idle. `signoff run signoff/core.toml`
+ended in SIGNOFF PASS in that run, with the drawn core's planted layout fault caught. The whole
+circuit's run of `signoff/latos.toml` had not finished when this page was written. What the
+circuit still misses stands in `signoff/pending`: `detector_target` and `cal_yield_tolerance` at
+fast_hot, plan budgets, the redrawn bank, and CI's time, which is longer than its 30-minute aim
+with the fourth corner (`doc/notes/ci-runtime-model-benches.md`). The corner crossings and the
+decision's offset over 30 mismatch samples at each corner are recorded in `runs/` (`make
+crossings`, `make cal-crossing`, `make offset-corners`).
 
 ![Fixed-code sweep and calibrated code at the three corners](doc/plots/calibration.png)
 

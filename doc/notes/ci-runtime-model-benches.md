@@ -92,3 +92,24 @@ At fast_hot seed 1 stops under trapezoidal integration at 2.30 us (node `ibias`,
 offset timestep note) and is run again by gear, which gives exactly the recorded 30-sample
 figures of that seed. The stopped attempt and the rerun took 187 s of CPU together, so fast_hot's
 bench costs about 85 s more than the other corners'.
+
+## Four corners
+
+The corner slow_hot (ss, 1.08 V, 70 C, worst-case passives) adds a fourth run of every corner
+bench. `sweep` now starts its oscillator from a seeded motional current and reaches its first code
+at 450 ns instead of 900 ns (its figures at tt agree with the run of dc2cc3b within 0.01 mV, and
+`freq_pull`, which reads code 0 just after the step from code 15, moved from 4.56 to 5.61 ppm).
+`cal_yield` runs four shortened offset samples per corner and measures the tank under swing, about
+7 CPU-minutes a corner.
+
+In the clean-clone run of commit 3ebdaef, on a machine with nothing else running, the drawn core's
+configuration passed in about 7 minutes, `startup` took about 6 minutes a corner, `sweep` about 19
+and `calibrate` about 31 to 36, all four corners side by side. That run had not finished when this
+note was written, so its total is not given here. It is longer than the 29 minutes of the run of
+dc2cc3b, so CI's 30-minute aim is not met with the fourth corner.
+
+A run of the swing-following detector and the redrawn bank (commit ee6ec0b) was stopped: its
+`calibrate` ran past 60 minutes a corner and its `sweep` past 45, because the second follower, the
+holds' phase chains and the bank's separate slices roughly double the devices of every
+whole-circuit bench. That circuit must cut its device count, or its benches their span, before it
+comes into the product.
