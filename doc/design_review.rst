@@ -360,7 +360,9 @@ not run. Numbering continues the table above.
      - major
      - The Makefile installs the packages of ``requirements.txt`` into both Pythons once, as a
        prerequisite of ``all``.
-     - A fresh clone's ``make calibrate`` with gdstk removed from both Pythons.
+     - ``.ci/run`` no longer installs the packages itself, so its ``make all`` in a clean clone
+       does it (run of commit 3ebdaef). The packages were already on that machine, and a fresh
+       machine's ``make calibrate`` has not been tried.
    * - 29
      - CI took 2567 s on a loaded machine, and a fourth corner adds to it.
      - major
