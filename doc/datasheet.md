@@ -337,8 +337,12 @@ row of the specification.
 
 ## Open items
 
-One item of the specification's design is open and stands in `signoff/pending` with its reason.
-The envelope's best code is one below the amplitude's at fast_hot (`detector_target`), because
-the detector follows the positive peak. A detector that follows the swing, with a second follower
-on the negative peak and each hold sampling the difference on its bottom plate, has been reviewed
-(design review cases 19 and 20, `doc/notes/detector-swing-change.md`) and is not built.
+These items stand in `signoff/pending` with their reasons. The envelope's best code is one below
+the amplitude's at fast_hot (`detector_target`), because the detector follows the positive peak. A
+detector that follows the swing was reviewed, built and drawn, but froze the climb at the ss
+corners, where its held level sat too low for the comparator
+(`doc/notes/swing-detector-slow-corners.md`), so it is not in the product yet. The yield with the
+off-chip parts drawn (`cal_yield_tolerance`) is not met at fast_hot. A bank redrawn slice by slice,
+with steps of x = 0.208 to 0.269, passed the drawn core's sign-off but has not been run in the
+whole circuit, and the present bank's wiring resistance is in no netlist. CI takes longer than its
+30-minute aim with the fourth corner.
