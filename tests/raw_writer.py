@@ -21,7 +21,12 @@ def header(names, points, kind, complex_plot=False):
 
 def write(path, columns, kind="binary"):
     names = list(columns)
-    data = np.column_stack([np.asarray(columns[name], dtype=float) for name in names])
+    write_rows(path, names, np.column_stack([np.asarray(columns[name], dtype=float) for name in names]), kind)
+
+
+def write_rows(path, names, data, kind="binary"):
+    """A real plot from a points-by-columns array, so that a name can stand twice."""
+    data = np.asarray(data, dtype=float)
     with open(path, "wb") as handle:
         handle.write(header(names, data.shape[0], kind))
         if kind == "binary":

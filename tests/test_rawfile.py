@@ -126,15 +126,7 @@ def test_repeated_names_kept_in_order(tmp_path, kind):
     path = tmp_path / "noise.raw"
     names = ["frequency", "onoise_m1_flicker", "onoise_m1_flicker", "onoise_m1_id"]
     data = np.array([[1e3, 4.0, 1.0, 2.0], [1e4, 0.4, 0.1, 2.0]])
-    with open(path, "wb") as handle:
-        handle.write(raw_writer.header(names, len(data), kind))
-        if kind == "binary":
-            handle.write(data.astype("<f8").tobytes())
-        else:
-            for row, values in enumerate(data):
-                handle.write(f" {row}\t{values[0]:.15e}\n".encode())
-                for value in values[1:]:
-                    handle.write(f"\t{value:.15e}\n".encode())
+    raw_writer.write_rows(path, names, data, kind)
     read_names, read_data = rawfile.read_columns(path)
     assert read_names == names
     np.testing.assert_allclose(read_data[:, 1], [4.0, 0.4])
