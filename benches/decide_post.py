@@ -12,7 +12,7 @@ from latos import measure, model, rawfile  # noqa: E402
 # timing of benches/decide.sp
 CARRIER = 2.4718e9
 STEPS = 10
-FIRST_START = 260e-9
+FIRST_START = 420e-9
 STEP_TIME = 100e-9
 HELD = 49.5e-9
 FIRST_DECISION = 79.5e-9

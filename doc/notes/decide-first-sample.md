@@ -17,9 +17,10 @@ track over the wait's last four clocks, so they connect to a settled envelope.
 ## Fix
 
 The carrier now runs alone for 160 ns with both holds idle, by which time the envelope is
-within 0.2 mV of its settled level. Both holds then track for 80 ns with straight high, A holds
-from 240 ns, the tank steps at 260 ns and B tracks on to 300 ns, which is the logic's own first
-step. At tt with nominal devices the first step holds -1.16 mV, and A's first sample reads 0.05
+within 0.2 mV of its settled level. Both holds then track with straight high, A holds, the tank
+steps 20 ns later and B tracks on for two more clocks, which is the logic's own first step. The
+tracking lasted 80 ns when this was written and is now the logic's twelve clocks
+(`doc/notes/first-sample-hold-clear.md`). At tt with nominal devices the first step holds -1.16 mV, and A's first sample reads 0.05
 to 0.23 mV below its later samples of the same drive, close to the 0.3 mV that the holds'
 connection costs in `calibrate` at tt.
 

@@ -33,8 +33,10 @@ The row `first_sample` holds the worse start to 0.5 mV. The bench waits 30 clock
 instead of 52, because the holds are isolated (or clamped) until they track and the detector has
 settled to 0.2 mV by then. At tt the full wait gave the same errors within 0.04 mV.
 
-In `decide` the detector's `on` is high from the start, so the clamp never closes there, but its
-off leakage now sets the operating point's hold level (0.23 V at tt instead of 0.66 V). Its
-precharge is still 80 ns, so A's first sample reads 0.74 mV lower and step 1 holds -1.90 mV
-instead of -1.16 mV. Steps 2 to 10 moved by under 0.01 mV, and the decision figures at tt are
-unchanged (resolution 1.505 mV, swapped gain 0.916, settling 0.928 mV against 0.929 mV).
+In `decide` the detector's `on` is high from the start, so the clamp never closes there. The
+bench now starts both holds at vss (`.ic`), where the clear leaves them, and tracks for twelve
+clocks as the logic does, so every step comes 160 ns later and the run is 1420 ns. With nominal
+devices at slow_hot (`signoff sim signoff/latos.toml decide --corner slow_hot --samples 0`) the
+steps hold 1.557 to -7.483 mV against 1.518 to -7.531 mV with the earlier 80 ns from the
+operating point, and the figures are resolution 1.557 mV against 1.516 mV, swapped gain 0.924
+against 0.924, and settling 1.148 mV against 0.688 mV.
