@@ -361,8 +361,10 @@ not run. Numbering continues the table above.
      - The Makefile installs the packages of ``requirements.txt`` into both Pythons once, as a
        prerequisite of ``all``.
      - ``.ci/run`` no longer installs the packages itself, so its ``make all`` in a clean clone
-       does it (run of commit 3ebdaef). The packages were already on that machine, and a fresh
-       machine's ``make calibrate`` has not been tried.
+       does it (run of commit 3ebdaef). A clone of commit 8c09204 in an empty folder, run with an
+       empty HOME and a new Python virtual environment that held no packages as ``python3``,
+       installed them itself and ``make calibrate`` printed 388.5 mV at tt, the CI figure. The
+       layout's Python was the machine's own, which already had gdstk.
    * - 29
      - CI took 2567 s on a loaded machine, and a fourth corner adds to it.
      - major
