@@ -1,4 +1,4 @@
-"""Reader for ngspice raw files (binary and ASCII), real transient and DC plots."""
+"""Reader for ngspice raw files (binary and ASCII): real transient and DC plots, complex AC plots."""
 from pathlib import Path
 
 import numpy as np
@@ -42,21 +42,24 @@ def read(path):
         raise RawFileError(f"{path}: no such raw file")
     with path.open("rb") as handle:
         fields, names, kind = _header(handle, path)
-        if "complex" in fields.get("flags", "").lower():
-            raise RawFileError(f"{path}: complex plots are not read")
+        complex_plot = "complex" in fields.get("flags", "").lower()
         try:
             points = int(fields["no. points"])
         except (KeyError, ValueError):
             raise RawFileError(f"{path}: no point count in the header")
         width = len(names)
+        # a complex plot stores every value, the scale too, as a pair of doubles
+        parts = 2 if complex_plot else 1
         if kind == "binary":
             payload = handle.read()
-            if len(payload) < 8 * points * width:
-                raise RawFileError(f"{path}: truncated, {len(payload)} of {8 * points * width} data bytes")
-            data = np.frombuffer(payload, dtype="<f8", count=points * width)
-            data = data[: points * width].reshape(points, width)
+            size = 8 * points * width * parts
+            if len(payload) < size:
+                raise RawFileError(f"{path}: truncated, {len(payload)} of {size} data bytes")
+            data = np.frombuffer(payload, dtype="<f8", count=points * width * parts)
+            data = data.reshape(points, width, parts)
         else:
-            data = _ascii_values(handle, path, points, width)
+            data = _ascii_values(handle, path, points, width, parts)
+        data = data[:, :, 0] + 1j * data[:, :, 1] if complex_plot else data[:, :, 0]
     names = [name.lower() for name in names]
     table = {name: data[:, column].copy() for column, name in enumerate(names)}
     if not np.all(np.isfinite(data)):
@@ -64,9 +67,9 @@ def read(path):
     return table
 
 
-def _ascii_values(handle, path, points, width):
+def _ascii_values(handle, path, points, width, parts):
     words = handle.read().decode("latin-1").split()
-    data = np.empty((points, width))
+    data = np.empty((points, width, parts))
     position = 0
     try:
         for row in range(points):
@@ -74,7 +77,10 @@ def _ascii_values(handle, path, points, width):
                 raise RawFileError(f"{path}: point {row} is out of order")
             position += 1
             for column in range(width):
-                data[row, column] = float(words[position].split(",")[0])
+                values = words[position].split(",")
+                if parts == 2 and len(values) != 2:
+                    raise ValueError(f"{words[position]!r} is not a complex value")
+                data[row, column] = [float(value) for value in values[:parts]]
                 position += 1
     except IndexError:
         raise RawFileError(f"{path}: truncated at point {row}")

@@ -204,6 +204,12 @@ GATE_TRACK = {3: 8.3, 2: 9.3, 1: 10.3, 0: 11.3}      # Metal2
 DRAIN_TRACK = {0: 12.4, 1: 13.9, 2: 15.4, 3: 16.9}   # Metal3
 
 
+def note(cell, position, bit, x, y):
+    """The slice's place and bit on the text layer, for the series resistance estimate."""
+    text = f"slice {position} dummy" if bit is None else f"slice {position} bit {bit}"
+    cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=63, texttype=0))
+
+
 def cap_bank(kit):
     cell = gdstk.Cell("cap_bank")
     gates = Channel(cell, {bit: y for bit, y in GATE_TRACK.items()})
@@ -218,6 +224,7 @@ def cap_bank(kit):
         x = 2.0 + position * PITCH
         switch = Mos(cell, kit, "nmos", x + 1.64, 1.2, 12, 0.13, 2)
         mim(cell, kit, x, 18.0, UNIT)
+        note(cell, position, bit, x + UNIT / 2, 18.0 + UNIT / 2)
         bar = switch.gate_bar()
         drain = switch.drains[0]
         box(cell, "metal1", drain - 0.105, 4.055, drain + 0.105, 4.345)

@@ -82,3 +82,40 @@ def test_nan_values_fail(tmp_path):
     raw_writer.write(path, data)
     with pytest.raises(rawfile.RawFileError, match="not numbers"):
         rawfile.read(path)
+
+
+def ac_columns():
+    frequency = np.array([2.0e9, 2.48e9, 3.0e9])
+    return {"frequency": frequency, "v(tank)": np.array([120 - 40j, 480 + 3j, -7 + 95j])}
+
+
+@pytest.mark.parametrize("kind", ["binary", "ascii"])
+def test_complex_round_trip(tmp_path, kind):
+    path = tmp_path / "ac.raw"
+    expected = ac_columns()
+    raw_writer.write_complex(path, expected, kind)
+    table = rawfile.read(path)
+    np.testing.assert_allclose(table["frequency"].real, expected["frequency"], rtol=1e-12)
+    np.testing.assert_allclose(table["v(tank)"], expected["v(tank)"], rtol=1e-12)
+    # real and imaginary parts must not be swapped or dropped
+    assert table["v(tank)"][0].imag == pytest.approx(-40)
+    assert table["v(tank)"][2].real == pytest.approx(-7)
+
+
+@pytest.mark.parametrize("kind", ["binary", "ascii"])
+def test_truncated_complex_file_fails(tmp_path, kind):
+    path = tmp_path / "ac.raw"
+    raw_writer.write_complex(path, ac_columns(), kind)
+    data = path.read_bytes()
+    path.write_bytes(data[: len(data) - 60])
+    with pytest.raises(rawfile.RawFileError, match="truncated|garbled"):
+        rawfile.read(path)
+
+
+def test_complex_value_without_imaginary_part_fails(tmp_path):
+    path = tmp_path / "ac.raw"
+    raw_writer.write_complex(path, ac_columns(), "ascii")
+    text = path.read_text()
+    path.write_text(text.replace(",-4.000000000000000e+01", "", 1))
+    with pytest.raises(rawfile.RawFileError, match="garbled"):
+        rawfile.read(path)
