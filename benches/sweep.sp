@@ -74,7 +74,9 @@ XTH env vhold on vdd_cal 0 track_hold
 
 .control
 save v(xo) v(tank) v(vhold) i(vbuf) v(b0) v(b1) v(b2) v(b3)
-+ v(xbank.d0) v(xbank.d1) v(xbank.d2) v(xbank.d3)
++ v(xbank.d0_0) v(xbank.d1_0) v(xbank.d1_1)
++ v(xbank.d2_0) v(xbank.d2_1) v(xbank.d2_2) v(xbank.d2_3)
++ v(xbank.d3_0) v(xbank.d3_1) v(xbank.d3_2) v(xbank.d3_3) v(xbank.d3_4) v(xbank.d3_5) v(xbank.d3_6) v(xbank.d3_7)
 run
 set filetype=binary
 write sweep.raw

@@ -59,8 +59,8 @@ def main():
         shape.append(measure.harmonic_shape(time, wave["v(tank)"], start + 40e-9, stop, tone, 3))
         _, current = measure.window(time, wave["i(vbuf)"], start + 40e-9, stop)
         supply.append(-current.mean())
-        drains = [measure.window(time, wave[f"v(xbank.d{bit})"], start + 20e-9, stop)[1].min()
-                  for bit in range(4) if not (code >> bit) & 1]
+        drains = [measure.window(time, wave[f"v(xbank.d{bit}_{index})"], start + 20e-9, stop)[1].min()
+                  for bit in range(4) if not (code >> bit) & 1 for index in range(2 ** bit)]
         lowest_drain.append(min(drains) if drains else np.inf)
 
     best_code, best = measure.best_of(amplitude)

@@ -197,11 +197,16 @@ def tap_strip(cell, kit, kind, x0, x1, y):
 # array's centre, then dummy.
 PATTERN = [None, 3, 2, 3, 1, 3, 2, 3, 0, 3, 2, 3, 1, 3, 2, 3, None]
 PITCH = 7.0
-UNIT = 4.8                     # MIM side of one slice
-# Wide pitches keep the coupling between the drain buses, which adds to an off bit's
-# drain capacitance and shrinks the step, to a few fF.
-GATE_TRACK = {3: 8.3, 2: 9.3, 1: 10.3, 0: 11.3}      # Metal2
-DRAIN_TRACK = {0: 12.4, 1: 13.9, 2: 15.4, 3: 16.9}   # Metal3
+UNIT = 5.1                     # MIM side of one slice
+MIM_Y = 2.0                    # the MIM sits over its own switch
+RAIL = 1.6                     # vss strap height, Metal1 and Metal2
+CUTS_Y = [2.3 + 0.45 * k for k in range(6)]
+# Metal2 tracks along the array, under the MIMs' bottom plates
+TRACK_Y = {"g3": 6.1, "g2": 6.7, "g1": 7.3, "g0": 7.9, "m3": 8.5, "m2": 9.1, "m1": 9.7, "m0": 10.3, "vdd": 10.9}
+LEFT_FEED = {f"m{bit}": -0.4 - 0.6 * pair for pair, bit in enumerate((3, 2, 1, 0))} | \
+            {f"g{bit}": -2.8 - 0.6 * pair for pair, bit in enumerate((3, 2, 1, 0))}
+RIGHT_FEED = {f"g{bit}": 120.5 + 0.6 * pair for pair, bit in enumerate((3, 2, 1, 0))} | {"vdd": 122.9}
+PADDING = {2: (3.5, -3.25), 1: (4.5, -8.75), 0: (5.0, -15.0)}   # gate padding MIM side and centre height
 
 
 def note(cell, position, bit, x, y):
@@ -210,98 +215,175 @@ def note(cell, position, bit, x, y):
     cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=63, texttype=0))
 
 
-def cap_bank(kit):
-    cell = gdstk.Cell("cap_bank")
-    gates = Channel(cell, {bit: y for bit, y in GATE_TRACK.items()})
-    drains = {}
+def check_pattern(pattern):
+    """Each bit has 2^bit slices and its centroid on the array's centre."""
+    centre = (len(pattern) - 1) / 2
+    for bit in range(4):
+        places = [position for position, entry in enumerate(pattern) if entry == bit]
+        assert len(places) == 2 ** bit, f"bit {bit} has {len(places)} slices, not {2 ** bit}"
+        assert abs(sum(places) / len(places) - centre) < 1e-9, f"bit {bit} is centred on {sum(places) / len(places)}"
+    assert pattern[0] is None and pattern[-1] is None, "the array ends in dummies"
 
-    # rail and substrate tie
-    horizontal(cell, "metal1", 0.3, 0, 121.0, 0.6)
-    tap_strip(cell, kit, "ptap1", 1.5, 120.0, 0.05)
 
-    # slices: a 12 um switch under a MIM; the drain rises on Metal4 to the bottom plate
-    for position, bit in enumerate(PATTERN):
-        x = 2.0 + position * PITCH
-        switch = Mos(cell, kit, "nmos", x + 1.64, 1.2, 12, 0.13, 2)
-        mim(cell, kit, x, 18.0, UNIT)
-        note(cell, position, bit, x + UNIT / 2, 18.0 + UNIT / 2)
-        bar = switch.gate_bar()
-        drain = switch.drains[0]
-        box(cell, "metal1", drain - 0.105, 4.055, drain + 0.105, 4.345)
-        stack(cell, drain, 4.2, "metal1", "metal4", pads=False)
-        vertical(cell, "metal4", drain, 4.055, 17.845)
-        square(cell, "via4", drain, 17.7, 0.19)
-        if bit is None:
-            # dummy: every terminal on vss, the top plate tied over the bottom plate's extension
-            switch.extend(switch.stripes, 0.3)
-            horizontal(cell, "metal1", bar, x + 0.7, switch.gates[0], 0.31)
-            vertical(cell, "metal1", x + 0.8, 0.3, bar)
-            outside = x - 1.6 if position == 0 else x + UNIT + 1.6
-            middle = 18.0 + UNIT / 2
-            stack(cell, outside, middle, "metal5", "topmetal1")
-            box(cell, "metal5", outside, middle - 0.32, x + UNIT / 2, middle + 0.32)
-            horizontal(cell, "topmetal1", middle, outside, x + UNIT / 2, 1.64)
-            continue
-        switch.extend(switch.sources, 0.3)
-        gates.tap(bit, switch.gates[0], bar, "metal1")
-        square(cell, "via3", drain, DRAIN_TRACK[bit], 0.19)
-        low, high = drains.get(bit, (drain, drain))
-        drains[bit] = (min(low, drain), max(high, drain))
+def bank_slice(cell, kit, tracks, x, bit, name=None):
+    """One slice at x: a 12 um switch under its MIM, the drain up to the bottom plate through via
+    arrays, and the weak bias device from the drain to the bit's bias line."""
+    switch = Mos(cell, kit, "nmos", x + 1.0, 2.0, 12, 0.13, 4)
+    mim(cell, kit, x, MIM_Y, UNIT)
+    bar = switch.gate_bar()
 
-    # tank plate over every top plate but the dummies'
-    box(cell, "topmetal1", 9.41, 18.41, 2.0 + 15 * PITCH + UNIT - 0.41, 18.0 + UNIT - 0.41)
-    label(cell, "tank", 58.0, 18.0 + UNIT / 2, "topmetal1")
+    # drain: widened stripes, Metal2 columns, then Metal3 and Metal4 plates up to the bottom plate
+    for drain in switch.drains:
+        box(cell, "metal1", drain - 0.105, 2.155, drain + 0.105, 4.845)
+        vertical(cell, "metal2", drain, 2.155, 4.845, 0.29)
+        for y in CUTS_Y:
+            square(cell, "via1", drain, y, 0.19)
+            square(cell, "via2", drain, y, 0.19)
+    low, high = switch.drains[0] - 0.145, switch.drains[-1] + 0.145
+    for metal in ("metal3", "metal4"):
+        box(cell, metal, low, 2.155, high, 4.845)
+    for column in (switch.drains[0], (switch.drains[0] + switch.drains[-1]) / 2, switch.drains[-1]):
+        for y in CUTS_Y:
+            square(cell, "via3", column, y, 0.19)
+            square(cell, "via4", column, y, 0.19)
 
-    # vdd/2 divider of each bit, upper resistor above lower one, joined at their left heads
+    # source stripes into the vss strap, tapped below the slice
+    for column in [x + 0.5 + 0.5 * k for k in range(13)]:
+        for y in (0.45, 1.15):
+            square(cell, "via1", column, y, 0.19)
+
+    if bit is None:
+        # dummy: every terminal on vss, the top plate tied over the bottom plate's extension
+        switch.extend(switch.stripes, 1.0)
+        horizontal(cell, "metal1", bar, x + 0.5, switch.gates[0], 0.31)
+        vertical(cell, "metal1", x + 0.6, 1.0, bar)
+        return switch
+    switch.extend(switch.sources, 1.0)
+    tracks.tap(f"g{bit}", switch.gates[0], bar, "metal1")
+    # The slices of a bit are alike, so only a label names each drain in the extraction.
+    label(cell, name, switch.drains[0], 3.5, "metal2")
+
+    # bias device, 0.15 um by 2 um with its gate on vdd; its poly rises to a contact above it
+    bias = x + 3.9
+    cell.add(gdstk.Reference(kit.device("nmos", w="0.15u", l="2u", ng=1), (bias, 2.6)))
+    near, far, level = bias + 0.15, bias + 2.59, 2.75
+    box(cell, "poly", bias + 1.22, 3.0, bias + 1.52, 3.6)
+    square(cell, "cont", bias + 1.37, 3.45, 0.16)
+    square(cell, "metal1", bias + 1.37, 3.45, 0.32)
+    tracks.tap("vdd", bias + 1.37, 3.45, "metal1")
+    square(cell, "metal1", near, level, PAD["metal1"])
+    square(cell, "via1", near, level, 0.19)
+    horizontal(cell, "metal2", level, switch.drains[-1] - 0.145, near + 0.145)
+    stack(cell, far, level, "metal1", "metal2")
+    tracks.tap(f"m{bit}", far, level, "metal3")
+    return switch
+
+
+def bank_bias(cell, kit, tracks):
+    """Per bit: the gate resistor from the port, the padding MIM on the gate, and the bias line's level,
+    R2 to vss with R1 from a PMOS that the bit's own gate turns off."""
     for pair, bit in enumerate((3, 2, 1, 0)):
+        # R1 above R2, joined at their left heads on the bias line
         middle, top = resistor(cell, kit, 2.0, -1.2 - 3.0 * pair, 100)
         lower, bottom = resistor(cell, kit, 3.0, -2.7 - 3.0 * pair, 100)
         vertical(cell, "metal1", middle[0], lower[1], middle[1])
         horizontal(cell, "metal1", lower[1], middle[0] - 0.105, lower[0] + 0.105)
-        if pair:
-            vertical(cell, "metal1", top[0], top[1], top[1] + 3.0)
         vertical(cell, "metal1", bottom[0], bottom[1], 0.3)
-
-        # feeder up the left side to the bit's drain track
-        feeder = -0.4 - 0.6 * pair
+        feeder = LEFT_FEED[f"m{bit}"]
         stack(cell, *middle, "metal1", "metal2")
         horizontal(cell, "metal2", middle[1], feeder - 0.19, middle[0])
         stack(cell, feeder, middle[1], "metal2", "metal4")
-        vertical(cell, "metal4", feeder, middle[1], DRAIN_TRACK[bit])
-        stack(cell, feeder, DRAIN_TRACK[bit], "metal3", "metal4")
-        drains[bit] = (feeder, drains[bit][1])
-    label(cell, "vdd", 102.28, -1.45)
-    for bit, (low, high) in drains.items():
-        horizontal(cell, "metal3", DRAIN_TRACK[bit], low - 0.245, high + 0.245, 0.21)
+        vertical(cell, "metal4", feeder, middle[1], tracks.tracks[f"m{bit}"])
+        tracks.drop(f"m{bit}", feeder)
 
-    # gate resistors from the ports, and the padding MIMs that slow the edges
-    padding = {2: (41.0, 3.5), 1: (50.0, 4.5), 0: (59.0, 5.0)}
-    for row, bit in enumerate((3, 2, 1, 0)):
-        port, end = resistor(cell, kit, 2.0, -13.2 - 1.5 * row, 30)
+        # PMOS from vdd into R1, its drain on the left stripe, its gate on the bit's gate track
+        pmos = Mos(cell, kit, "pmos", 116.0, -1.95 - 3.0 * pair, 1, 0.13)
+        drain, source = pmos.stripes
+        stack(cell, *top, "metal1", "metal2")
+        horizontal(cell, "metal2", top[1], top[0], drain + 0.145)
+        box(cell, "metal1", drain - 0.105, top[1] - 0.145, drain + 0.105, top[1] + 0.145)
+        square(cell, "via1", drain, top[1], 0.19)
+        box(cell, "metal1", source - 0.105, pmos.y + 0.355, source + 0.105, pmos.y + 0.645)
+        square(cell, "via1", source, pmos.y + 0.5, 0.19)
+        feeder = RIGHT_FEED[f"g{bit}"]
+        gate = pmos.gate_bar(-1, reach=[feeder])
+        stack(cell, feeder, gate, "metal1", "metal4")
+        vertical(cell, "metal4", feeder, gate, tracks.tracks[f"g{bit}"])
+        tracks.drop(f"g{bit}", feeder)
+        box(cell, "psd", pmos.stripes[0] - 0.33, pmos.y - 0.3, pmos.stripes[-1] + 0.33, pmos.top + 0.3)
+
+        # gate resistor, the port on its right head and the gate on its left
+        gate_end, port = resistor(cell, kit, 2.0, -13.7 - 1.5 * pair, 30)
         label(cell, f"b{bit}", *port)
-        feeder = 33.6 + 0.6 * row
-        far = feeder
-        if bit in padding:
-            # top plate reached through TopMetal1 from a Metal5 island beside it
-            x, side = padding[bit]
-            mim(cell, kit, x, end[1] - side / 2, side)
-            box(cell, "metal5", x - 0.6, -20.0, x + side + 0.6, end[1] - side / 2)
-            far = x - 2.4
-            stack(cell, far, end[1], "metal2", "topmetal1")
-            horizontal(cell, "topmetal1", end[1], far, x + 0.6, 1.64)
-        stack(cell, *end, "metal1", "metal2")
-        horizontal(cell, "metal2", end[1], end[0], far + 0.19)
-        stack(cell, feeder, end[1], "metal2", "metal4")
-        vertical(cell, "metal4", feeder, end[1], GATE_TRACK[bit])
-        gates.drop(bit, feeder)
+        feeder = LEFT_FEED[f"g{bit}"]
+        stack(cell, *gate_end, "metal1", "metal2")
+        horizontal(cell, "metal2", gate_end[1], feeder - 0.19, gate_end[0])
+        stack(cell, feeder, gate_end[1], "metal2", "metal4")
+        vertical(cell, "metal4", feeder, gate_end[1], tracks.tracks[f"g{bit}"])
+        tracks.drop(f"g{bit}", feeder)
+        if bit in PADDING:
+            # top plate reached through TopMetal1 from the feeder, bottom plate on a Metal5 spine to vss
+            side, centre = PADDING[bit]
+            mim(cell, kit, -7.0 - side, centre - side / 2, side)
+            stack(cell, feeder, centre, "metal4", "topmetal1")
+            horizontal(cell, "topmetal1", centre, -7.0 - side / 2, feeder, 1.64)
 
-    # padding MIMs' bottom plates to the rail
-    box(cell, "metal5", 40.4, -20.4, 65.19, -20.0)
-    vertical(cell, "metal5", 65.0, -20.4, 0.49, 0.38)
-    stack(cell, 65.0, 0.3, "metal1", "metal5")
+    # PMOS well and its tie, vdd on a Metal2 spine, then up to the array's vdd track
+    box(cell, "nwell", 115.69, -13.1, 117.4, -0.64)
+    tap_strip(cell, kit, "ntap1", 116.0, 117.0, -12.8)
+    stack(cell, 116.5, -12.3, "metal1", "metal2")
+    vertical(cell, "metal2", 116.66, -12.445, -1.305, 0.29)
+    horizontal(cell, "metal2", -12.3, 116.5, RIGHT_FEED["vdd"])
+    stack(cell, RIGHT_FEED["vdd"], -12.3, "metal2", "metal4")
+    vertical(cell, "metal4", RIGHT_FEED["vdd"], -12.3, tracks.tracks["vdd"])
+    tracks.drop("vdd", RIGHT_FEED["vdd"])
+    label(cell, "vdd", 116.66, -12.3, "metal2")
 
-    gates.draw()
-    label(cell, "vss", 1.0, 0.3)
+    # padding MIMs' bottom plates to the strap
+    low = min(centre - side / 2 for side, centre in PADDING.values()) - 0.6
+    vertical(cell, "metal5", -13.2, low, 0.8, 0.6)
+    for side, centre in PADDING.values():
+        horizontal(cell, "metal5", centre, -13.5, -7.0 - side, 0.6)
+    horizontal(cell, "metal5", 0.8, -13.5, 0.5, 0.6)
+    stack(cell, 0.5, 0.8, "metal1", "metal5")
+
+
+def cap_bank(kit):
+    check_pattern(PATTERN)
+    cell = gdstk.Cell("cap_bank")
+    tracks = Channel(cell, TRACK_Y)
+
+    # vss strap on Metal1 and Metal2, with the substrate tie under it; pins at both ends
+    right = 124.0
+    for metal in ("metal1", "metal2"):
+        box(cell, metal, -2.0, 0.0, right, RAIL)
+    tap_strip(cell, kit, "ptap1", -1.5, right - 0.5, 0.05)
+    label(cell, "vss", -1.5, 0.8)
+    label(cell, "vss", right - 0.5, 0.8)
+
+    placed = {bit: 0 for bit in range(4)}
+    for position, bit in enumerate(PATTERN):
+        x = 2.0 + position * PITCH
+        note(cell, position, bit, x + UNIT / 2, MIM_Y + UNIT / 2)
+        if bit is None:
+            bank_slice(cell, kit, tracks, x, bit)
+        else:
+            bank_slice(cell, kit, tracks, x, bit, f"d{bit}_{placed[bit]}")
+            placed[bit] += 1
+        if bit is None:
+            outside = x - 1.6 if position == 0 else x + UNIT + 1.6
+            middle = MIM_Y + UNIT / 2
+            stack(cell, outside, middle, "metal5", "topmetal1")
+            box(cell, "metal5", outside, middle - 0.32, x + UNIT / 2, middle + 0.32)
+            horizontal(cell, "topmetal1", middle, outside, x + UNIT / 2, 1.64)
+
+    # tank plate over every top plate but the dummies'
+    first, last = 2.0 + PITCH, 2.0 + (len(PATTERN) - 2) * PITCH
+    box(cell, "topmetal1", first + 0.41, MIM_Y + 0.41, last + UNIT - 0.41, MIM_Y + UNIT - 0.41)
+    label(cell, "tank", 58.0, MIM_Y + UNIT / 2, "topmetal1")
+
+    bank_bias(cell, kit, tracks)
+    tracks.draw()
     return cell
 
 
