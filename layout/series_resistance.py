@@ -19,7 +19,7 @@ from scipy.sparse.linalg import splu
 # Conductors in order up the stack, each with the cut that joins it to the next one.
 STACK = [("metal1", 8, "via1", 19), ("metal2", 10, "via2", 29), ("metal3", 30, "via3", 49),
          ("metal4", 50, "via4", 66), ("metal5", 67, "topvia1", 125), ("topmetal1", 126, None, None)]
-ACTIV, GATPOLY, CONT, MIM, VMIM = 1, 5, 6, 36, 129
+ACTIV, GATPOLY, CONT, PSD, MIM, VMIM = 1, 5, 6, 14, 36, 129
 PIN_TEXT = 25
 NOTE = (63, 0)   # text layer of the PCells' own notes
 
@@ -198,17 +198,21 @@ def _pins(boxes_cell, grid, text, name):
     return np.concatenate(nodes)
 
 
-def _diffusion_contacts(boxes, outer):
-    """Contacts on Activ and clear of gate poly, within a box."""
+def _switch_contacts(boxes, outer):
+    """Contacts on the switch's diffusion within a box: the largest n+ Activ there (not under pSD,
+    which marks the substrate tie), clear of gate poly. The bias device's contacts are left out."""
     poly = boxes.get((GATPOLY, 0), np.zeros((0, 4)))
-    activ = boxes.get((ACTIV, 0), np.zeros((0, 4)))
+    tie = boxes.get((PSD, 0), np.zeros((0, 4)))
+    inside = lambda point, boxes_: any(b[0] <= point[0] <= b[2] and b[1] <= point[1] <= b[3] for b in boxes_)  # noqa: E731
+    activ = [box for box in boxes.get((ACTIV, 0), []) if _inside(box, outer)
+             and not inside(((box[0] + box[2]) / 2, (box[1] + box[3]) / 2), tie)]
+    if not activ:
+        raise ValueError(f"no switch diffusion between x = {outer[0]:.2f} and {outer[2]:.2f}")
+    switch = max(activ, key=lambda box: (box[2] - box[0]) * (box[3] - box[1]))
     found = []
     for box in boxes.get((CONT, 0), []):
-        if not _inside(box, outer):
-            continue
         centre = ((box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
-        on = lambda boxes_: any(b[0] <= centre[0] <= b[2] and b[1] <= centre[1] <= b[3] for b in boxes_)  # noqa: E731
-        if on(activ) and not on(poly):
+        if inside(centre, [switch]) and not inside(centre, poly):
             found.append(box)
     return found
 
@@ -276,7 +280,7 @@ def slices(gds, variant="typical"):
     for row in rows:
         outer = (row["span"][0], window[1], row["span"][1], window[3])
         drain_contacts[row["position"]] = []
-        row["contacts"] = _diffusion_contacts(boxes, outer)
+        row["contacts"] = _switch_contacts(boxes, outer)
     _, component = connected_components(coo_matrix(
         (np.ones(sum(len(edge[0]) for edge in grid.edges)),
          (np.concatenate([edge[0] for edge in grid.edges]), np.concatenate([edge[1] for edge in grid.edges]))),

@@ -1,0 +1,54 @@
+# Bank steps below the climb's floor
+
+## What failed
+
+The climb needs every code to detune the tank by at least x = 2 Q df/f = 0.18, or it can split
+two codes short of the peak. The row `bank_step` reads the extracted bank's step per code from
+the tank's admittance at 2.48 GHz (buffer, detector, coil and PA input in place) and judges the
+smallest one. On the first drawn bank it missed at tt: steps from 19.6 to 43.2 fF, x = 0.155 at
+the smallest, DNL +0.60 and -0.27 (`signoff sim signoff/core.toml bank_step --corner tt`).
+
+Each bit joined the drains of its slices on one Metal3 bus with its own divider. Those buses put
+13 to 40 fF on the drains, more on the high bits, and neighbouring buses coupled, which loads an
+off drain only while its neighbour is on. So the step depended on which bits switched. The
+dividers also drew about 24 uA through every bit that was on. The RF path of every slice went
+through single via cuts and a 0.21 um Metal4 riser, and the sources returned on a 0.6 um Metal1
+rail with one pin, which `layout/series_resistance.py` puts at 47 to 65 ohm a slice beside a
+53 ohm switch.
+
+## Fix
+
+Every slice is now the same and has its own drain. The 5.1 um MIM sits over its 12 um switch,
+and the drain climbs to the bottom plate through via arrays (12 Via1, 12 Via2, 18 Via3 and 18
+Via4 cuts). The sources go into a Metal1 and Metal2 strap, 1.6 um high, tapped under every
+slice and pinned at both ends.
+
+The off drain is biased from the bit's bias line through a 0.15 um by 2 um NMOS with its gate
+on vdd, not through a 52 kohm rppd. Near vdd/2 the device is about 200 kohm with under 2 fF of
+channel on the drain. In a single slice at tt it left 7.4 fF on the off drain and 5.5 uS of loss,
+where the rppd left 9.5 fF and 11.4 uS (the rppd's end capacitance is in the kit's model). A
+weak PMOS with its gate on vss held the drain as well on paper but did not recharge it: at
+slow_cold the drain had not left 0 V 100 ns after the bit turned off. The bias line of each bit
+is vdd/2 from two 52 kohm rppd while the bit is off. Once the bit's gate rises, the PMOS into the
+upper resistor turns off and the line falls to 0 V, so a bit that is on draws no current (about
+12 uA for each bit that is off at 1.2 V).
+
+| Extracted bank, detector on | tt | slow_cold | fast_hot | slow_hot |
+|---|---|---|---|---|
+| smallest step, fF | 30.3 | 33.9 | 26.8 | 33.9 |
+| largest step, fF | 34.6 | 38.6 | 30.8 | 38.5 |
+| smallest x | 0.235 | 0.262 | 0.206 | 0.259 |
+| DNL, largest and smallest step | +0.09, -0.04 | +0.09, -0.04 | +0.10, -0.05 | +0.09, -0.04 |
+| resonance, code | 6.1 | 5.4 | 7.0 | 5.4 |
+| series resistance a slice, ohm | 5.5 to 5.9 | 9.5 to 10.0 | 3.1 to 3.5 | 9.5 to 10.0 |
+
+The largest step is still the 7 to 8 step, where bit 3's eight slices replace the other seven.
+The series resistance leaves out the switch channel and takes the kit's typical, high-end and
+low-end sheet and via resistances at tt, at the slow corners and at fast_hot.
+
+## What remains
+
+A 0.15 um by 2 um channel at 2.48 GHz is a distributed line (omega R C near 10), so in silicon
+the bias device loads the drain with about sqrt(omega C / 2 R), near 12 uS, where the lumped
+model shows 5 uS. That is still a third of what a 0.5 um rppd of any length would load it with
+in silicon, but signoff cannot show either.
