@@ -6,7 +6,8 @@
 XINV enb en vdd vss sg13g2_inv_1
 
 * bias: 10 uA from nbias, flipped by a PMOS mirror into the replica diode at 2x. The
-* mirror is drawn as six 2 um units interdigitated around the two diode units.
+* mirror is drawn as six 2 um units interdigitated around the two diode units, between two
+* dummy units with every terminal on vdd, which are left out here.
 XMN nm nbias vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMEN pb en nm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMPD pb pb vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u

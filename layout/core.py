@@ -436,7 +436,7 @@ def tuned_buffer(kit):
     channel.tap("nb", diode.drains[0], 3.2)
     channel.tap("nb", diode.gates[1], diode.gate_bar(), "metal1")
 
-    # PMOS mirror 1:2, interdigitated: mirror, diode, mirror, mirror, diode, mirror
+    # PMOS mirror 1:2, interdigitated: mirror, diode, mirror, mirror, diode, mirror, between dummies
     units = [Mos(cell, kit, "pmos", x, 8.8, 2, 1) for x in (3.0, 5.0, 7.0, 9.0, 11.0, 13.0)]
     diodes, mirrors = units[1::3], [units[0], units[2], units[3], units[5]]
     bar = units[0].gate_bar(-1, reach=[units[-1].drains[0]])
@@ -449,14 +449,19 @@ def tuned_buffer(kit):
     channel.tap("pb", 4.2, bar, "metal1")
     mirrors[0].strap([unit.drains[0] for unit in mirrors], 9.8)
     channel.tap("nb", 9.6, 9.8)
-    pull_up = Mos(cell, kit, "pmos", 15.2, 8.8, 1, 0.13)
+    for x in (1.0, 15.0):
+        # end dummies, every terminal on vdd
+        dummy = Mos(cell, kit, "pmos", x, 8.8, 2, 1)
+        dummy.extend(dummy.stripes, 12.0)
+        dummy.extend(dummy.drains, dummy.gate_bar(-1, reach=dummy.drains))
+    pull_up = Mos(cell, kit, "pmos", 17.2, 8.8, 1, 0.13)
     pull_up.extend(pull_up.sources, 12.0)
     pull_up.strap(pull_up.drains, 9.3)
     channel.tap("pb", pull_up.drains[0], 9.3)
     channel.tap("en", pull_up.gates[0], pull_up.gate_bar(-1), "metal1")
-    box(cell, "nwell", 2.69, 8.49, 16.32, 13.04)
-    box(cell, "psd", 2.82, 8.5, 16.19, 11.1)
-    tap_strip(cell, kit, "ntap1", 2.8, 16.2, 11.8)
+    box(cell, "nwell", 0.69, 8.49, 18.32, 13.04)
+    box(cell, "psd", 0.82, 8.5, 18.19, 11.1)
+    tap_strip(cell, kit, "ntap1", 0.8, 18.2, 11.8)
 
     # nb decoupling
     mim(cell, kit, 3.0, 15.0, 8)
