@@ -61,3 +61,7 @@ wire, about 50 fF at the drain): about 2 pi 2.48 GHz 52 kohm 50 fF, a Q near 40 
 alike, where a bit's shared 51 kohm divider today loads bit 3's merged drains with a Q near 6.
 When a bit turns off, its drains recharge from 0 V to vdd/2 through `Rd` and R1 with a time
 constant near 52 kohm times 50 fF per slice (2.6 ns) plus R1 and R2 in parallel (52 kohm) times the bit's slices, up to about 21 ns for bit 3.
+
+As built, each drain reaches `m` through a 0.15 um by 2 um NMOS with its gate on vdd rather than
+through `Rd`, the unit MIM is 5.1 um and R1 and R2 are 0.5 um by 100 um (see "Bank steps below
+the climb's floor"). The PMOS into R1 takes the bit's slowed gate.
