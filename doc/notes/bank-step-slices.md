@@ -46,6 +46,18 @@ The largest step is still the 7 to 8 step, where bit 3's eight slices replace th
 The series resistance leaves out the switch channel and takes the kit's typical, high-end and
 low-end sheet and via resistances at tt, at the slow corners and at fast_hot.
 
+The larger MIM costs about 1% of amplitude: an on slice's switch loss grows with the square of
+its MIM. The best code moved from 7 to 6 at tt.
+
+| Extracted core | tt | slow_cold | fast_hot | slow_hot |
+|---|---|---|---|---|
+| `core_sweep` best amplitude, mV (code) | 397.8 (6) | 319.5 (5) | 392.2 (7) | 286.0 (5) |
+| `sweep` best amplitude, mV (code) | 388.0 (6) | 312.5 (5) | not run | not run |
+| `sweep` lowest off drain, V | 0.230 | 0.199 | not run | not run |
+
+Before the change `core_sweep` gave 403.0, 323.3 and 394.1 mV at tt, slow_cold and fast_hot, and
+`sweep` 392.5 and 316.0 mV at tt and slow_cold.
+
 ## What remains
 
 A 0.15 um by 2 um channel at 2.48 GHz is a distributed line (omega R C near 10), so in silicon
