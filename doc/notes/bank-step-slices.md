@@ -44,7 +44,11 @@ upper resistor turns off and the line falls to 0 V, so a bit that is on draws no
 
 The largest step is still the 7 to 8 step, where bit 3's eight slices replace the other seven.
 The series resistance leaves out the switch channel and takes the kit's typical, high-end and
-low-end sheet and via resistances at tt, at the slow corners and at fast_hot.
+low-end sheet and via resistances at tt, at the slow corners and at fast_hot. As a check, the
+same layout extracted by signoff with `parasitics = "rc"` gives 0.18, 3.57 and 1.59 ohm for the
+tank plate, the bottom plate to the drain and the sources to vss of slice d3_0, against 0.31,
+3.58 and 1.64 ohm from the estimate. The configurations still extract the bank with
+capacitance only.
 
 The larger MIM costs about 1% of amplitude: an on slice's switch loss grows with the square of
 its MIM. The best code moved from 7 to 6 at tt.
