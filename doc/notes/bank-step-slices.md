@@ -47,8 +47,10 @@ The series resistance leaves out the switch channel and takes the kit's typical,
 low-end sheet and via resistances at tt, at the slow corners and at fast_hot. As a check, the
 same layout extracted by signoff with `parasitics = "rc"` gives 0.18, 3.57 and 1.59 ohm for the
 tank plate, the bottom plate to the drain and the sources to vss of slice d3_0, against 0.31,
-3.58 and 1.64 ohm from the estimate. The configurations still extract the bank with
-capacitance only.
+3.58 and 1.64 ohm from the estimate. Simulated from that extraction, `bank_step` at tt gives a
+tank of 488.9 ohm against 496.8 ohm and the smallest x 0.231 against 0.235, so the wiring costs
+about 1.6% of the tank's resistance. The configurations still extract the bank with capacitance
+only.
 
 The larger MIM costs about 1% of amplitude: an on slice's switch loss grows with the square of
 its MIM. The best code moved from 7 to 6 at tt.
