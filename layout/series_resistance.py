@@ -1,14 +1,8 @@
 #!/usr/bin/env python3
-"""Series resistance of each bank slice's RF path, from the drawn geometry and the kit's sheet and via resistances.
-
-signoff extracts capacitance only, so this estimate stands in for the wiring resistance on the
-path tank pin, TopMetal1, MIM, bottom plate, via stack, drain contacts, (switch), source contacts,
-vss strap and vss pins. The switch channel is left to the device model.
-"""
+"""Series resistance of each bank slice's RF path, from the drawn geometry and the kit's sheet and via resistances."""
 import argparse
 import os
 import sys
-from pathlib import Path
 
 import gdstk
 import numpy as np
@@ -185,11 +179,11 @@ def _inside(box, outer):
     return box[0] >= outer[0] - 1e-6 and box[2] <= outer[2] + 1e-6 and box[1] >= outer[1] - 1e-6 and box[3] <= outer[3] + 1e-6
 
 
-def _pins(boxes_cell, grid, text, name):
+def _pins(cell, grid, text, name):
     """Pixels of a conductor within reach of every label with the given text on that conductor."""
     layer = dict((entry[0], entry[1]) for entry in STACK)[name]
     nodes = []
-    for label in boxes_cell.get_labels():
+    for label in cell.get_labels():
         if label.text == text and label.layer == layer and label.texttype == PIN_TEXT:
             x, y = label.origin
             nodes.append(grid.nodes_in(name, (x - PIN_REACH, y - PIN_REACH, x + PIN_REACH, y + PIN_REACH)))
@@ -243,7 +237,11 @@ def _slice_table(cell, boxes):
 
 
 def slices(gds, variant="typical"):
-    """Series resistance of every slice: rows of position, bit, top, bottom, source and total, in ohm."""
+    """Series resistance of every slice: rows of position, bit, top, bottom, source and total, in ohm.
+
+    The path is cut in three: tank pin to the MIM's top plate, bottom plate to the switch's drain
+    contacts, and source contacts to the vss pins. The switch channel is left to the device model.
+    """
     library = gdstk.read_gds(str(gds))
     cell = next(cell for cell in library.top_level() if cell.name == "cap_bank")
     boxes = _boxes(cell)
@@ -267,19 +265,11 @@ def slices(gds, variant="typical"):
     grid = Grid(boxes, window, COARSE, {"metal1", "metal2", "metal3"}, values)
     grid.sheets()
     grid.cuts()
-    sources = []
-    for row in rows:
-        node = grid.new_node()
-        sources.append(node)
-        row["source_node"] = node
-    pins = np.concatenate([_pins(cell, grid, "vss", name) for name in ("metal1",)
-                           if any(label.text == "vss" for label in cell.get_labels())])
-    # A contact reaches the source node when its Metal1 is on the vss net: contacts of the drain
-    # are found by the plate's solve below and are left out here.
-    drain_contacts = {}
+    sources = [grid.new_node() for _ in rows]
+    pins = _pins(cell, grid, "vss", "metal1")
+    # a switch contact whose Metal1 is on the vss net is a source
     for row in rows:
         outer = (row["span"][0], window[1], row["span"][1], window[3])
-        drain_contacts[row["position"]] = []
         row["contacts"] = _switch_contacts(boxes, outer)
     _, component = connected_components(coo_matrix(
         (np.ones(sum(len(edge[0]) for edge in grid.edges)),
