@@ -44,10 +44,10 @@ print(f"gate resistor {gate_r / 1e3:.0f} kohm: rppd w=0.5u l={gate_r / RPPD_PER_
       f"edge {2.2 * gate_r * 60e-15 * 1e9:.1f} ns")
 
 # Each drain reaches the bit's bias line through a 0.15 um by 2 um NMOS with its gate on vdd.
-# Near vdd/2 it is a resistance of about 200 kohm with under 2 fF of channel on the drain. An
+# Near vdd/2 it is a resistance of about 120 kohm with under 2 fF of channel on the drain. An
 # off slice then loads the tank with G = Cm^2 / ((Cm + Cx)^2 R), against the 11 uS of the 52 kohm
 # rppd that it replaces, whose 5 fF end capacitance would also come off the step.
-bias_r = 200e3
+bias_r = 120e3
 load = unit ** 2 / ((unit + drain) ** 2 * bias_r)
 print(f"bias device near {bias_r / 1e3:.0f} kohm: {load * 1e6:.1f} uS a slice seen from the tank")
 

@@ -24,9 +24,10 @@ Via4 cuts). The sources go into a Metal1 and Metal2 strap, 1.6 um high, tapped u
 slice and pinned at both ends.
 
 The off drain is biased from the bit's bias line through a 0.15 um by 2 um NMOS with its gate
-on vdd, not through a 52 kohm rppd. Near vdd/2 the device is about 200 kohm with under 2 fF of
-channel on the drain. In a single slice at tt it left 7.4 fF on the off drain and 5.5 uS of loss,
-where the rppd left 9.5 fF and 11.4 uS (the rppd's end capacitance is in the kit's model). A
+on vdd, not through a 52 kohm rppd. Near vdd/2 the device is about 120 kohm with under 2 fF of
+channel on the drain. A single off slice (schematic, 5.0 um MIM, tt) showed 7.4 fF and 5.5 uS to
+the tank through it, against 9.5 fF and 11.4 uS through the rppd, whose end capacitance is in
+the kit's model. A
 weak PMOS with its gate on vss held the drain as well on paper but did not recharge it: at
 slow_cold the drain had not left 0 V 100 ns after the bit turned off. The bias line of each bit
 is vdd/2 from two 52 kohm rppd while the bit is off. Once the bit's gate rises, the PMOS into the
@@ -66,7 +67,7 @@ Before the change `core_sweep` gave 403.0, 323.3 and 394.1 mV at tt, slow_cold a
 
 ## What remains
 
-A 0.15 um by 2 um channel at 2.48 GHz is a distributed line (omega R C near 10), so in silicon
-the bias device loads the drain with about sqrt(omega C / 2 R), near 12 uS, where the lumped
-model shows 5 uS. That is still a third of what a 0.5 um rppd of any length would load it with
-in silicon, but signoff cannot show either.
+A 0.15 um by 2 um channel at 2.48 GHz is a distributed line (omega R C near 7), so in silicon
+the bias device loads the drain with about sqrt(omega C / 2 R), near 15 uS, where the lumped
+model shows about 8 uS (10 and 5 uS seen from the tank). That is still well under the 36 uS
+that a 0.5 um rppd of any length would load it with in silicon, but signoff cannot show either.
