@@ -62,6 +62,10 @@ alike, where a bit's shared 51 kohm divider today loads bit 3's merged drains wi
 When a bit turns off, its drains recharge from 0 V to vdd/2 through `Rd` and R1 with a time
 constant near 52 kohm times 50 fF per slice (2.6 ns) plus R1 and R2 in parallel (52 kohm) times the bit's slices, up to about 21 ns for bit 3.
 
+As built, each drain reaches `m` through a 0.15 um by 2 um NMOS with its gate on vdd rather than
+through `Rd`, the unit MIM is 5.1 um and R1 and R2 are 0.5 um by 100 um (see "Bank steps below
+the climb's floor"). The PMOS into R1 takes the bit's slowed gate.
+
 ## Review and what was built
 
 The change was reviewed before it was built (cases 31 to 34 of the design review). The review
