@@ -34,6 +34,31 @@ def tank_capacitance(admittance, frequency, inductance):
     return (np.asarray(admittance, dtype=complex).imag + 1.0 / (omega * inductance)) / omega
 
 
+def behind_resistance(admittance, resistance):
+    """Y / (1 + R Y), a branch of admittance Y reached through a series resistance R."""
+    admittance = np.asarray(admittance, dtype=complex)
+    return admittance / (1.0 + resistance * admittance)
+
+
+def slice_wiring(slice_on, slice_off, resistances):
+    """Change in the tank's admittance, [code, harmonic], from the wiring in series with each bank slice.
+
+    slice_on and slice_off are one slice's admittance per harmonic with its switch on and off,
+    and resistances[bit] lists the series resistance of each of that bit's slices. A slice of
+    admittance Y behind R becomes Y / (1 + R Y), so each code gains the sum over slices of
+    Y / (1 + R Y) - Y, about -R Y^2, which is R (w C)^2 of conductance for a slice of capacitance C.
+    """
+    slice_on = np.asarray(slice_on, dtype=complex)
+    slice_off = np.asarray(slice_off, dtype=complex)
+    change = np.zeros((CODES, len(slice_on)), complex)
+    for code in range(CODES):
+        for bit, values in enumerate(resistances):
+            branch = slice_on if (code >> bit) & 1 else slice_off
+            for resistance in values:
+                change[code] += behind_resistance(branch, resistance) - branch
+    return change
+
+
 def retuned(admittance, frequencies, coil_henry, coil_ohm, pa_farad, coil_scale, pa_scale):
     """Tank admittances with the off-chip coil's inductance and the PA input's capacitance scaled.
 

@@ -323,3 +323,20 @@ def test_each_draw_is_judged_against_its_own_best_code():
 def test_calibration_losses_refuse_a_tank_count_that_is_not_the_draws():
     with pytest.raises(ValueError):
         model.calibration_losses(np.ones((3, 16)), np.ones((3, 16)), 5, seed=1, **CLEAN)
+
+
+def test_wiring_of_a_capacitive_slice_by_hand():
+    # 40 fF at 2.48 GHz is 623.2 uS; behind 6 ohm it gains R (w C)^2 / (1 + (w R C)^2) = 2.330 uS
+    omega = 2 * np.pi * 2.48e9
+    slice_on = np.array([1j * omega * 40e-15])
+    change = model.slice_wiring(slice_on, np.zeros(1), [[6.0], [6.0, 6.0], [], []])
+    assert change[0, 0] == 0
+    assert change[1, 0].real == pytest.approx(2.330e-6, rel=1e-3)
+    assert change[3, 0].real == pytest.approx(3 * 2.330e-6, rel=1e-3)
+    # the series resistance also lowers the slice's capacitance a little, never raises it
+    assert change[1, 0].imag < 0
+
+
+def test_wiring_of_no_resistance_is_nothing():
+    change = model.slice_wiring(np.array([1e-4 + 6e-4j]), np.array([1e-6 + 1e-4j]), [[0.0], [0.0] * 2, [0.0] * 4, [0.0] * 8])
+    assert np.all(change == 0)
