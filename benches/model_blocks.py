@@ -8,12 +8,16 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "layout"))
 from latos import measure, model, rawfile, spice  # noqa: E402
 from latos.spice import signoff_files  # noqa: E402
+import series_resistance  # noqa: E402
 
 CARRIER = 2.4718e9
 HARMONICS = 3
 COIL_HENRY = 5e-9
+BANK_LAYOUT = ROOT / "build/gds/cap_bank.gds"
+BANK_SLICES = 15
 
 # The source resistance stands for the oscillator's core node, whose C2 is near 90 ohm at the carrier.
 OSC_SOURCE_OHM = 100
@@ -150,6 +154,49 @@ def tank_admittances(detector_on):
             raise BlockError(f"{path.name}: {data.shape} values, expected {HARMONICS} frequencies")
         admittance[code] = 1.0 / (data[:, 1] + 1j * data[:, 2])
     return admittance
+
+
+def slice_admittances():
+    """One bank slice's admittance at the tank per harmonic, switch on and switch off.
+
+    The bank alone is driven from the tank node at its DC level, all bits on and then all off,
+    and each total is shared over the 15 slices. The tank plate's own wiring capacitance is
+    shared with them, which counts it as passing through the slices' wiring too.
+    """
+    lines = ["Vdd vdd 0 {vdd}", *static_code_lines(), "Xbank tank b3 b2 b1 b0 vdd 0 cap_bank",
+             "Vtank tank 0 dc {vdd} ac 1", ".control", "set wr_singlescale"]
+    for state, level in (("on", supply()), ("off", 0)):
+        lines += [f"alter vb{bit} dc = {level}" for bit in range(4)]
+        lines += [f"ac lin {HARMONICS} {CARRIER} {HARMONICS * CARRIER}", f"wrdata slices_{state}.txt i(vtank)"]
+    lines += [".endc"]
+    files = run_ngspice("slices_ac", lines, ["slices_on.txt", "slices_off.txt"])
+    admittances = []
+    for path in files:
+        data = np.loadtxt(path, ndmin=2)
+        if data.shape != (HARMONICS, 3):
+            raise BlockError(f"{path.name}: {data.shape} values, expected {HARMONICS} frequencies")
+        # the source's current flows out of its positive node into the bank
+        admittances.append(-(data[:, 1] + 1j * data[:, 2]) / BANK_SLICES)
+    return admittances
+
+
+def slice_resistances():
+    """Series resistance of each slice's RF path, bit by bit, from the drawn bank at this corner's sheet resistances."""
+    rows = series_resistance.slices(BANK_LAYOUT, series_resistance.corner_variant())
+    resistances = [[row["total"] for row in rows if row["bit"] == bit] for bit in range(4)]
+    if [len(values) for values in resistances] != [2 ** bit for bit in range(4)]:
+        raise BlockError(f"slices per bit {[len(values) for values in resistances]} in {BANK_LAYOUT}")
+    return resistances
+
+
+def bank_wiring():
+    """The tank's admittance change per code and harmonic from the bank's wiring resistance.
+
+    The extraction carries the bank's wiring capacitance only, so its series resistance is
+    estimated from the layout and put in series with each slice here.
+    """
+    slice_on, slice_off = slice_admittances()
+    return model.slice_wiring(slice_on, slice_off, slice_resistances())
 
 
 def buffer_currents(swing):
@@ -319,11 +366,16 @@ def large_signal_tanks(swing, buffer, admittance_off, admittance_on):
     The small-signal tank with the detector on gives each code's waveform, under which the bank,
     detector, coil and PA input are measured again (tank_admittances_large). The buffer keeps its
     small-signal admittance. The detector-off tank takes the same change from small to large
-    signal, which puts the detector's own share at its small-signal value there.
+    signal, which puts the detector's own share at its small-signal value there. Both tanks get
+    the bank's wiring resistance (bank_wiring), which no extracted netlist holds.
     """
-    small = model_tank(swing, True, buffer, admittance_on)
-    rest = tank_admittances_large(small["phasors"])
+    wiring = bank_wiring()
+    small = model_tank(swing, True, buffer, admittance_on + wiring)
+    rest = tank_admittances_large(small["phasors"]) + wiring
     own = buffer_admittance()
-    change = rest + own - admittance_on
-    return model_tank(swing, False, buffer, admittance_off + change), model_tank(swing, True, buffer, rest + own)
+    change = rest + own - (admittance_on + wiring)
+    after = model_tank(swing, False, buffer, admittance_off + wiring + change)
+    during = model_tank(swing, True, buffer, rest + own)
+    after["wiring"] = during["wiring"] = wiring
+    return after, during
 

@@ -130,6 +130,8 @@ def main():
         print(f"env_core_c{code}_mv = {core_envelopes[code] * 1e3:.3f}")
     capacitance = model.tank_capacitance(tank["admittance"][:, 0], blocks.CARRIER, blocks.COIL_HENRY)
     print(f"bank_step_ff = {np.mean(np.diff(capacitance)) * 1e15:.2f}")
+    print(f"wiring_loss_us = {tank['wiring'][best_code, 0].real * 1e6:.2f}")
+    print(f"wiring_loss_pct = {tank['wiring'][best_code, 0].real / tank['admittance'][best_code, 0].real * 100:.2f}")
     print(f"detuning_per_code = {np.mean(np.abs(np.diff(tank['detuning']))):.4f}")
     print(f"osc_swing_mv = {swing * 1e3:.2f}")
     print(f"detector_gain = {gain:.4f}")
