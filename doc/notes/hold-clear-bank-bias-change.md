@@ -77,5 +77,5 @@ seen from the tank has a Q of 15 to 19, not 40.
 
 The clear is built and is in the product. A bank built with the review's fixes (a 5.1 um unit,
 each drain biased through a weak 0.15 by 2 um NMOS instead of the resistor) passed the drawn
-core's sign-off at four corners but has not been run in the whole circuit with the present
-detector, so it is not in the product yet.
+core's sign-off at four corners and is merged with the present detector. Its whole-circuit
+figures are in "Bank steps below the climb's floor" (doc/notes/bank-step-slices.md).
