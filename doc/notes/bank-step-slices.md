@@ -59,11 +59,53 @@ its MIM. The best code moved from 7 to 6 at tt.
 | Extracted core | tt | slow_cold | fast_hot | slow_hot |
 |---|---|---|---|---|
 | `core_sweep` best amplitude, mV (code) | 397.8 (6) | 319.5 (5) | 392.2 (7) | 286.0 (5) |
-| `sweep` best amplitude, mV (code) | 388.0 (6) | 312.5 (5) | not run | not run |
-| `sweep` lowest off drain, V | 0.230 | 0.199 | not run | not run |
+| `sweep` best amplitude, mV (code) | 388.1 (6) | 312.5 (5) | 391.0 (7) | 269.1 (5) |
+| `sweep` lowest off drain, V | 0.228 | 0.199 | 0.283 | 0.201 |
 
 Before the change `core_sweep` gave 403.0, 323.3 and 394.1 mV at tt, slow_cold and fast_hot, and
 `sweep` 392.5 and 316.0 mV at tt and slow_cold.
+
+## In the whole circuit
+
+The redrawn bank was merged with the present detector and run in the whole circuit, each bench
+at one corner with `signoff sim signoff/latos.toml BENCH --corner CORNER`. The `sweep`,
+`model_fit` and `cal_yield` runs went through a local file that includes `signoff/latos.toml`
+and sets `patience = 3`, because on a loaded machine a sweep took 27 minutes against its
+30-minute limit.
+
+| Whole circuit, redrawn bank | tt | slow_cold | fast_hot | slow_hot |
+|---|---|---|---|---|
+| `calibrate` amplitude after calibration, mV (code) | not run | not run | 378.96 (6) | 265.15 (5) |
+| `calibrate` best fixed code, mV (code) | not run | not run | 388.77 (7) | 265.03 (5) |
+| `calibrate` loss, % | not run | not run | 2.52 | 0 |
+| `calibrate` time to freeze, us | not run | not run | 0.42 | 0.52 |
+| `sweep` envelope's best code against the amplitude's, codes | 0 | 0 | 0 | 0 |
+
+The `sweep` rows of the table above come from these runs at all four corners. At tt and
+slow_cold they agree with the bank branch's runs before the merge (388.0 and 312.5 mV, off
+drains 0.230 and 0.199 V). So the envelope's best code is
+the amplitude's at every corner, where the previous bank put it one code low at fast_hot.
+`calibrate` at tt and slow_cold has not been run with the redrawn bank.
+
+At fast_hot the sweep puts the envelope's best code on the amplitude's (7), yet the calibration
+stopped one code low, on 6: the climb went 8, 9, 7, 6, 5 and settled back on 6. In the sweep the
+envelope at 7 is only 1.7 mV above 6 (673.4 against 671.7 mV), which is within the decision's
+offset and noise, so the loss of 2.52% sits near the 3% limit there.
+
+The model's tank now carries the wiring resistance of each slice (`bank_wiring` in
+`benches/model_blocks.py`). A slice of admittance Y behind R becomes Y / (1 + R Y), with Y taken
+from the bank alone at all bits on and all off, 37.2 fF and 9.1 fF a slice at fast_hot. At the
+best code this adds 8.4 uS, 0.41% of the tank's conductance, at fast_hot (`signoff sim
+signoff/latos.toml model_fit --corner fast_hot`). The model's best amplitude is 380.8 mV against
+378.5 mV on the extracted core (0.61%), and its envelope's best code is the core's (7).
+With the same tank, `cal_yield` at fast_hot puts 100.00% of 10 000 model
+calibrations within 3% of the best code, and 99.59% (99.44 to 99.71% at 95%) with the coil and
+the PA input drawn within their tolerances.
+
+The per-slice estimate leaves out the current that the slices share in the vss strap and the
+tank plate. Worked by hand from the same figures at tt (six slices on at 5.7 ohm), it
+gives about 0.6% of the tank's conductance at resonance, where the rc extraction above gives
+1.6%, so the model's wiring loss is likely low by a factor near 2.5.
 
 ## What remains
 
