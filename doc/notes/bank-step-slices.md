@@ -100,7 +100,8 @@ signoff/latos.toml model_fit --corner fast_hot`). The model's best amplitude is 
 378.5 mV on the extracted core (0.61%), and its envelope's best code is the core's (7).
 With the same tank, `cal_yield` at fast_hot puts 100.00% of 10 000 model
 calibrations within 3% of the best code, and 99.59% (99.44 to 99.71% at 95%) with the coil and
-the PA input drawn within their tolerances.
+the PA input drawn within their tolerances. At slow_hot the figures are 100.00% and 99.93%.
+`cal_yield` at tt and slow_cold has not been run with the redrawn bank.
 
 The per-slice estimate leaves out the current that the slices share in the vss strap and the
 tank plate. Worked by hand from the same figures at tt (six slices on at 5.7 ohm), it
