@@ -25,3 +25,39 @@ divider nearer 0.8 of the supply, or a level set from the followers' own replica
 env - envn tracks a fixed point above the pair's threshold. `decide` and `calibrate` must then be
 run at all four corners before the detector replaces the present one. Until then the product
 keeps the positive-peak detector, whose envelope sits near 0.5 V at the ss corners.
+
+## Second attempt: vref at 0.91 of the supply
+
+On branch `swing2` the divider's upper leg went from 94 um to 20 um of rppd, so vref is 0.909 of
+the supply (0.975 to 0.981 V at the ss corners) and code 8 holds about 0.59 V at slow_hot and
+0.61 V at slow_cold. The StrongARM alone resolved 3 mV at every common mode from 0.45 to 0.55 V
+up to 1.10 V at all four corners, with 2.2 to 3.1 ns of regeneration at 0.6 V. The calibration
+failure is gone:
+
+| Bench (`signoff sim signoff/latos.toml BENCH --corner C --samples 0`) | tt | slow_cold | fast_hot | slow_hot |
+|---|---|---|---|---|
+| `calibrate` code, amplitude, loss | 4, 384.54 mV, 0% | 3, 309.42 mV, 0.164% | not finished | 3, 267.99 mV, 0.197% |
+| `decide` resolution, swapped gain | 4.508 mV, 0.921 | 4.492 mV, 0.928 | 4.491 mV, 0.910 | 4.496 mV, 0.929 |
+| `first_sample` error | | 0.033 mV | 0.017 mV | 0.050 mV |
+
+A `calibrate` took 65 to 71 minutes a corner on a machine loaded with other runs, against 52 to
+55 minutes for the present detector with the redrawn bank.
+
+Raising vref brought in an error of its own. `decide`'s resolution went from 1.57 mV to about
+4.5 mV at every corner, with steps 2 and 3 decided wrong, because the fresh sample reads 3.8 to
+7.4 mV high against the older one. At each step the next hold starts tracking while the crossbar
+is still closed for its charge-return window, which drags one comparator input down toward env
+and parks both gates near 0.78 V while the holds sit near 0.89 V. Every later `straight`
+connection then pulls both holds down by about 5 mV, and the older sample has taken one pull
+more. The error scales as about 0.02 (vref - envn), which was near zero with the first divider.
+At the tank it is about 3.7 mV, enough to send the climb one code past the peak.
+
+Starting each hold's tracking 5 ns after the step's edge cut the resolution to 2.99 mV at
+slow_hot and 2.98 mV at tt in a probe of `decide`, but step 2 still read 8 to 9 mV high. That
+is a change to the logic's timing, or else a comparator whose input pair works near env (a
+PMOS or complementary pair), and neither is built.
+
+Meanwhile the redrawn bank put the present detector's envelope best code on the amplitude's at
+all four corners, so `detector_target` is met without this detector, whose netlist has 383 MOS
+instances in `calibrate` against 240 (the bank's extracted fingers, the holds' phase chains and
+the PMOS follower's fingers). It stays on `swing2`.
