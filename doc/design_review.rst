@@ -175,13 +175,15 @@ Findings
        peak-to-peak swing by several mV a code, so the envelope's best code can sit below the
        amplitude's.
      - major
-     - Not fixed in this circuit. On the schematic the two best codes were equal at every corner
-       and crossing. On the extracted core the envelope's best code is one below the amplitude's
-       at fast_hot and at two of the three crossings. At the crossing ff, 70 C and 1.08 V,
-       ``calibrate`` froze on that lower code, 1.81% below the best fixed code and inside the 3%
-       of ``cal_loss`` (``runs/cal-crossing-fast_hot_low.txt``). A detector that follows the swing
-       is the fix. It was reviewed (cases 19 and 20) and built, but failed at the ss corners
-       (``doc/notes/swing-detector-slow-corners.md``), so the row stays on the pending list.
+     - On the schematic the two best codes were equal at every corner and crossing. On the
+       extracted core with the first bank the envelope's best code was one below the amplitude's
+       at fast_hot and at two of the three crossings, and at the crossing ff, 70 C and 1.08 V
+       ``calibrate`` froze on that lower code, 1.81% below the best fixed code
+       (``runs/cal-crossing-fast_hot_low.txt``). A detector that follows the swing was reviewed
+       (cases 19 and 20) and built twice, but it is not in the product
+       (``doc/notes/swing-detector-slow-corners.md``). With the redrawn bank of case 25 the two
+       best codes are equal at all four corners (clean-clone run of commit b289780). The
+       crossings have not been run with the redrawn bank.
      - The project's row ``detector_target`` (``sweep.env_code_error``, envelope's best code
        against the amplitude's, detector on, at every corner), and ``cal_loss``.
 
@@ -221,8 +223,10 @@ simulated. Numbering continues the project's table.
        bottom switch's injection and dummy must then be checked against the 0.3 mV pedestal line.
        Built with both bleeds at 40 uA and a 32 um PMOS bottom switch, and drawn, but not in the
        product: at the ss corners the held level fell to about 0.36 V, where the comparator's
-       input pair is barely on, and the climb froze on code 8
-       (``doc/notes/swing-detector-slow-corners.md``).
+       input pair is barely on, and the climb froze on code 8. With vref at 0.91 of the supply
+       the climb landed on the best code at tt and both ss corners, but the crossbar's
+       charge-return window pulled the older sample about 5 mV low and ``decide`` resolved 4.5 mV
+       instead of 1.6 mV (``doc/notes/swing-detector-slow-corners.md``, branch ``swing2``).
      - ``decide`` at slow_cold with a step whose held sample sits two codes away (9 to 7), printing
        the held difference at 40 ns against its settled value; ``sweep``'s ``env_settle`` taken on
        the held difference; ``calibrate`` at slow_cold with the peak near 6.6; ``cal_loss``.
@@ -325,12 +329,11 @@ not run. Numbering continues the table above.
      - serious
      - A bank drawn again from one unit slice (a 5.1 um MIM over its own 12 um switch, each drain
        biased from the bit's line through a 0.15 by 2 um NMOS, the line at vdd/2 while the bit is
-       off and 0 V while it is on) passed the drawn core's sign-off with the smallest x at 0.208 to
-       0.269 over the four corners (clean-clone run of commit ee6ec0b). It has not been run in the
-       whole circuit with the present detector, so the product keeps the first bank, and the
-       finding stays on the pending list.
-     - The pending list, until the redrawn bank and its row ``bank_step`` (smallest step as x = 2 Q
-       df/f, at least 0.18 at every corner, DNL printed) are in the product.
+       off and 0 V while it is on) is in the product. Its smallest step gives x of 0.206 at
+       fast_hot and 0.206 to 0.262 over the four corners, with a DNL within +0.10 and -0.05
+       (clean-clone run of commit b289780).
+     - The project's row ``bank_step`` in the drawn core's configuration (smallest step as
+       x = 2 Q df/f, at least 0.18 at every corner, DNL printed).
    * - 26
      - Each slice reaches its MIM through single vias and a thin riser and returns on a thin rail,
        an estimated 14 to 42 ohm per slice that no netlist holds, because signoff extracts
@@ -340,8 +343,10 @@ not run. Numbering continues the table above.
        and Metal2 source strap tapped under every slice. Its estimate from the GDS and the kit's
        sheet and via resistances is 5.5 to 5.9 ohm a slice at tt against 47 to 65 ohm for the
        first bank, and signoff's RC extraction of that layout agreed within 0.15 ohm per part of
-       the path. Not in the product yet.
-     - The pending list.
+       the path. The model's tank puts each slice behind its estimated resistance, 0.41% of the
+       tank's conductance at the best code at fast_hot.
+     - ``model_fit`` and ``cal_yield`` on the model's tank, and a ``tool:`` row on the pending list,
+       since the configurations extract capacitance only.
    * - 27
      - The phase-noise estimate has no flicker term. With Leeson's (1 + fc/df) at a 1/f corner
        of 2 to 10 MHz the estimate moves from -151 to between -146 and -140 dBc/Hz.
@@ -379,9 +384,10 @@ not run. Numbering continues the table above.
        dummies on the mirrors, and a slice swap that keeps each bit's count passes LVS.
      - minor
      - Built with the redrawn bank of case 25 (junction areas from the extraction, end dummies on
-       the tuned buffer's mirror, the layout script asserting each bit's slice count and centroid)
-       and not in the product yet. The wire joining the three tank pins is not yet a wire load.
-     - The pending list.
+       the tuned buffer's mirror, the layout script asserting each bit's slice count and centroid).
+       The wire joining the three tank pins is not yet a wire load.
+     - The layout script's assertions, and the drawn core's LVS with the fault
+       ``bank_track_typo``.
 
 Review of the hold clear and the slice-biased bank
 --------------------------------------------------
@@ -428,8 +434,8 @@ capacitance). No circuit was simulated.
      - serious
      - The unit MIM grows to about 5.0 to 5.1 um (23.9 to 25.1 fF at fast_hot), with the bank's
        range rechecked.
-     - The pending list, until the redrawn bank is in the product. The bank as drawn with the
-       5.1 um unit gave x of 0.208 to 0.269 over the four corners in the drawn core's sign-off.
+     - ``bank_step``, with the 5.1 um unit in the product: x of 0.206 to 0.262 over the four
+       corners.
    * - 34
      - An off slice seen from the tank has Q = w Rd Cx (Cm + Cx)/Cm, 15 to 19 with 52 kOhm, not
        about 40, and at codes 4 to 7 the off slices load the tank with 72 to 115 uS against 23 to
