@@ -41,6 +41,7 @@ SOURCE = {
     "bondwire_damping": "schematic oscillator, extracted buffer, small signal",
     "ringdown_q": "resonator model",
     "core_best_amplitude": "drawn core alone, extracted",
+    "bank_step": "drawn core alone, extracted, tank admittance per code",
     "first_sample": "extracted detector, schematic holds and comparator",
 }
 
