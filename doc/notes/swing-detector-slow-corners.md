@@ -58,6 +58,7 @@ is a change to the logic's timing, or else a comparator whose input pair works n
 PMOS or complementary pair), and neither is built.
 
 Meanwhile the redrawn bank put the present detector's envelope best code on the amplitude's at
-all four corners, so `detector_target` is met without this detector, whose netlist has 383 MOS
-instances in `calibrate` against 240 (the bank's extracted fingers, the holds' phase chains and
-the PMOS follower's fingers). It stays on `swing2`.
+all four corners, so `detector_target` is met without this detector. Its `calibrate` netlist
+has 383 MOS instances, against about 290 for the present detector with the redrawn bank, from
+the holds' phase chains (52) and the PMOS follower's fingers and bleed units (36). It stays on
+`swing2`.
