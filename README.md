@@ -32,33 +32,40 @@ every bench of the whole circuit simulates them from their extraction. The oscil
 track-and-holds, the comparator and the bias stay schematics. The typical corner (tt) is 1.2 V and
 27 C, slow_cold is ss at 1.08 V and 0 C with worst-case passives, fast_hot is ff at 1.32 V and 70 C
 with best-case passives, and slow_hot is ss at 1.08 V and 70 C with worst-case passives, the
-weakest corner for amplitude. The figures below come from a `.ci/run` of commit 3ebdaef in a clean
-clone with an empty HOME (2026-12-21), read from its bench logs before the run had finished. The
-datasheet, `doc/datasheet.md`, gives every row at each corner with its source, the pins, the
-operating conditions, the decision's offset and noise, the phase noise, the flow and the plots; its
-generated tables are still those of the three-corner run of commit dc2cc3b.
+weakest corner for amplitude. The figures below come from a `.ci/run` of commit b289780 in a clean
+clone with an empty HOME (2026-12-21), which ended with both configurations at SIGNOFF PASS and took
+97 minutes on 8 cores. The datasheet, `doc/datasheet.md`, gives every row at each corner
+with its source, the pins, the operating conditions, the decision's offset and noise, the phase
+noise, the flow and the plots.
 
 | Row | Figure | Limit | tt | slow_cold | fast_hot | slow_hot |
 |---|---|---|---|---|---|---|
-| `main` | PA-input amplitude after calibration, whole circuit (extracted core) | at least 250 mV | 388.50 mV | 310.83 mV | 381.66 mV | 267.78 mV |
-| `cal_loss` | calibrated amplitude below the best fixed code | at most 3 % | 0.11 % | 0.17 % | 2.28 % | 0.19 % |
-| `cal_time` | code frozen after calibration start | at most 1.2 us | 0.32 us | 0.42 us | 0.32 us | 0.42 us |
-| `power` | oscillator and buffer power after calibration | at most 2.5 mW | 1.40 mW | | | |
-| `best_amplitude` | best fixed code at the PA input (extracted core) | at least 250 mV | 392.52 mV | 315.98 mV | 393.04 mV | 271.79 mV |
-| `detector_target` | envelope's best code off the amplitude's (project row) | 0 codes | 0 | 0 | 1, pending | 0 |
-| `phase_noise` | L(1 MHz), Leeson estimate with its flicker corner (model, commit 45e0de6) | at most -122 dBc/Hz | -144.7 | -145.1 | -143.6 | -144.2 |
+| `main` | PA-input amplitude after calibration, whole circuit (extracted core) | at least 250 mV | 384.15 mV | 307.39 mV | 378.96 mV | 265.15 mV |
+| `cal_loss` | calibrated amplitude below the best fixed code | at most 3 % | 0 % | 0 % | 2.52 % | 0 % |
+| `cal_time` | code frozen after calibration start | at most 1.2 us | 0.42 us | 0.52 us | 0.42 us | 0.52 us |
+| `power` | oscillator and buffer power after calibration | at most 2.5 mW | 1.32 mW | | | |
+| `best_amplitude` | best fixed code at the PA input (extracted core) | at least 250 mV | 388.06 mV | 312.51 mV | 391.02 mV | 269.10 mV |
+| `detector_target` | envelope's best code off the amplitude's (project row) | 0 codes | 0 | 0 | 0 | 0 |
+| `bank_step` | smallest bank step as x = 2 Q df/f, drawn bank (project row) | at least 0.18 | 0.235 | 0.262 | 0.206 | 0.259 |
+| `decision` | step that both swapped decisions resolve, worst of 30 mismatch samples at tt | at most 7.5 mV | 6.03 mV | | | |
+| `cal_yield` | model calibrations within 3% of the best code, 10 000 draws | at least 99 % | 100 % | 100 % | 100 % | 100 % |
+| `cal_yield_tolerance` | the same with the coil within 5% and the PA input within 10% (project row) | at least 99 % | 99.99 % | 99.76 % | 99.59 % | 99.93 % |
+| `phase_noise` | L(1 MHz), Leeson estimate with its flicker corner (model) | at most -122 dBc/Hz | -144.65 | -145.13 | -143.56 | -144.18 |
 
 `calibrate` starts both track-and-holds at the supply, the power-up level that once froze the
-climb, and the logic clears them while the calibrator is idle. `signoff run signoff/core.toml`
-ended in SIGNOFF PASS in that run, with the drawn core's planted layout fault caught. The whole
-circuit's run of `signoff/latos.toml` had not finished when this page was written. What the
-circuit still misses stands in `signoff/pending`: `detector_target` and `cal_yield_tolerance` at
-fast_hot, plan budgets, the redrawn bank, and CI's time, which is longer than its 30-minute aim
-with the fourth corner (`doc/notes/ci-runtime-model-benches.md`). The corner crossings and the
-decision's offset over 30 mismatch samples at each corner are recorded in `runs/` (`make
-crossings`, `make cal-crossing`, `make offset-corners`).
+climb, and the logic clears them while the calibrator is idle. The bank is drawn from one unit
+slice with its own drain bias (`doc/notes/bank-step-slices.md`), which puts the envelope's best
+code on the amplitude's at every corner. At fast_hot the climb still stops one code low, on 6,
+because the envelope there is only 1.7 mV above code 6 at code 7, inside the decision's offset and
+noise, so `cal_loss` reads 2.52% against its 3% limit. `signoff run signoff/core.toml` caught the
+drawn core's planted layout fault, and the whole circuit's run caught its three planted faults.
+What the circuit still misses stands in `signoff/pending`: plan budgets, two items that signoff's
+capacitance-only extraction cannot show, and CI's time, which is longer than its 30-minute aim
+(`doc/notes/ci-runtime-model-benches.md`). The corner crossings and the decision's offset over
+30 mismatch samples at each corner are recorded in `runs/` (`make crossings`, `make
+cal-crossing`, `make offset-corners`), from circuits before the hold clear and the redrawn bank.
 
-![Fixed-code sweep and calibrated code at the three corners](doc/plots/calibration.png)
+![Fixed-code sweep and calibrated code at the four corners](doc/plots/calibration.png)
 
 The plot is made by `doc/plots/make_plots.py` from the same CI run, and the layout picture below
 by `layout/plot.py` (`make layout-plot`).

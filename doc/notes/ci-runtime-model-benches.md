@@ -113,3 +113,20 @@ A run of the swing-following detector and the redrawn bank (commit ee6ec0b) was 
 holds' phase chains and the bank's separate slices roughly double the devices of every
 whole-circuit bench. That circuit must cut its device count, or its benches their span, before it
 comes into the product.
+
+## The redrawn bank
+
+The redrawn bank gives each of its fifteen unit slices its own switch, bias device and drain, so
+its extraction adds about 50 MOS instances to every whole-circuit bench. In the clean-clone run of
+commit b289780 CI took 5835 s on 8 cores: the whole circuit's rows 4502 s and its three faults
+1297 s, with the drawn core's run inside that time. `calibrate` took 44 to 47 minutes a corner,
+`sweep` 26 to 28 and `startup` 8, all four corners side by side. `sweep` now has a time-out of 60
+minutes and `calibrate` one of 90, since on a loaded machine a sweep took 27 to 28 minutes against
+the deck default's 30. `decide` tracks for the logic's twelve clocks from holds started at vss,
+which makes each sample 160 ns longer (1420 ns).
+
+CI is now about three times its 30-minute aim. What sets it is the whole-circuit transient at
+10 ps steps from enable: a `sweep` timepoint costs about three Newton iterations of about 1.8 ms
+each at tt, 88% of it in the devices' evaluation. Halving it would take a longer step, which the
+resonator's integration does not allow as the benches stand, or fewer devices in the extracted
+bank (its fingers as one device each) and a shorter wait before the climb, and neither is built.
