@@ -126,7 +126,8 @@ the deck default's 30. `decide` tracks for the logic's twelve clocks from holds 
 which makes each sample 160 ns longer (1420 ns).
 
 CI is now about three times its 30-minute aim. What sets it is the whole-circuit transient at
-10 ps steps from enable: a `sweep` timepoint costs about three Newton iterations of about 1.8 ms
-each at tt, 88% of it in the devices' evaluation. Halving it would take a longer step, which the
-resonator's integration does not allow as the benches stand, or fewer devices in the extracted
-bank (its fingers as one device each) and a shorter wait before the climb, and neither is built.
+10 ps steps from enable. In the first 150 ns of `sweep` at tt with the first bank, run by hand
+with `rusage`, a timepoint took three Newton iterations of about 1.8 ms each, 88% of it in the
+devices' evaluation. Halving that would take a longer step, which the resonator's integration
+does not allow as the benches stand, or fewer devices in the extracted bank (its fingers as one
+device each), which is not built.
