@@ -279,6 +279,17 @@ def bank_slice(cell, kit, tracks, x, bit, name=None):
     return switch
 
 
+def left_feed(cell, end, name, tracks):
+    """A resistor head on Metal1 carried left to its feeder and up to its Metal4 track."""
+    feeder = LEFT_FEED[name]
+    stack(cell, *end, "metal1", "metal2")
+    horizontal(cell, "metal2", end[1], feeder - 0.19, end[0])
+    stack(cell, feeder, end[1], "metal2", "metal4")
+    vertical(cell, "metal4", feeder, end[1], tracks.tracks[name])
+    tracks.drop(name, feeder)
+    return feeder
+
+
 def bank_bias(cell, kit, tracks):
     """Per bit: the gate resistor from the port, the padding MIM on the gate, and the bias line's level,
     R2 to vss with R1 from a PMOS that the bit's own gate turns off."""
@@ -289,12 +300,7 @@ def bank_bias(cell, kit, tracks):
         vertical(cell, "metal1", middle[0], lower[1], middle[1])
         horizontal(cell, "metal1", lower[1], middle[0] - 0.105, lower[0] + 0.105)
         vertical(cell, "metal1", bottom[0], bottom[1], 0.3)
-        feeder = LEFT_FEED[f"m{bit}"]
-        stack(cell, *middle, "metal1", "metal2")
-        horizontal(cell, "metal2", middle[1], feeder - 0.19, middle[0])
-        stack(cell, feeder, middle[1], "metal2", "metal4")
-        vertical(cell, "metal4", feeder, middle[1], tracks.tracks[f"m{bit}"])
-        tracks.drop(f"m{bit}", feeder)
+        feeder = left_feed(cell, middle, f"m{bit}", tracks)
 
         # PMOS from vdd into R1, its drain on the left stripe, its gate on the bit's gate track
         pmos = Mos(cell, kit, "pmos", 116.0, -1.95 - 3.0 * pair, 1, 0.13)
@@ -315,12 +321,7 @@ def bank_bias(cell, kit, tracks):
         # gate resistor, the port on its right head and the gate on its left
         gate_end, port = resistor(cell, kit, 2.0, -13.7 - 1.5 * pair, 30)
         label(cell, f"b{bit}", *port)
-        feeder = LEFT_FEED[f"g{bit}"]
-        stack(cell, *gate_end, "metal1", "metal2")
-        horizontal(cell, "metal2", gate_end[1], feeder - 0.19, gate_end[0])
-        stack(cell, feeder, gate_end[1], "metal2", "metal4")
-        vertical(cell, "metal4", feeder, gate_end[1], tracks.tracks[f"g{bit}"])
-        tracks.drop(f"g{bit}", feeder)
+        feeder = left_feed(cell, gate_end, f"g{bit}", tracks)
         if bit in PADDING:
             # top plate reached through TopMetal1 from the feeder, bottom plate on a Metal5 spine to vss
             side, centre = PADDING[bit]
