@@ -235,8 +235,8 @@ its peak moved to random codes and its detuning drawn from 0.18 to 0.26 a code, 
 changes of `man`, `en` and `rst_n` at every clock of a calibration, 2308 in all with no failure
 and no unknown output in the clean-clone CI run of commit b289780. It judges the logic on the
 envelope that it climbs and counts apart the calibrations whose amplitude loses more than 3%, 97
-of the 2308 there, mostly where a random peak puts the envelope's best code one below the
-amplitude's on a tank detuned by more than 0.25 a code. The testbench's tank is written by
+of the 2308 there against 34 of 2583 with the first bank's three-corner tank. Which tanks and
+peak positions these calibrations had has not been examined. The testbench's tank is written by
 `rtl/gen_tank_model.py` from the model files of `cal_yield` at the four corners at commit
 5fa0574, whose model is that of b289780.
 
