@@ -182,8 +182,8 @@ Findings
        (``runs/cal-crossing-fast_hot_low.txt``). A detector that follows the swing was reviewed
        (cases 19 and 20) and built twice, but it is not in the product
        (``doc/notes/swing-detector-slow-corners.md``). With the redrawn bank of case 25 the two
-       best codes are equal at all four corners (clean-clone run of commit b289780). The
-       crossings have not been run with the redrawn bank.
+       best codes are equal at all four corners (clean-clone run of commit b289780) and at the
+       three crossings (``runs/crossings-sweep.txt``, commit a57b773).
      - The project's row ``detector_target`` (``sweep.env_code_error``, envelope's best code
        against the amplitude's, detector on, at every corner), and ``cal_loss``.
 

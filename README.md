@@ -63,7 +63,8 @@ What the circuit still misses stands in `signoff/pending`: plan budgets, two ite
 capacitance-only extraction cannot show, and CI's time, which is longer than its 30-minute aim
 (`doc/notes/ci-runtime-model-benches.md`). The corner crossings and the decision's offset over
 30 mismatch samples at each corner are recorded in `runs/` (`make crossings`, `make
-cal-crossing`, `make offset-corners`), from circuits before the hold clear and the redrawn bank.
+cal-crossing`, `make offset-corners`), the crossings' `sweep` at commit a57b773 and the others
+from earlier circuits.
 
 ![Fixed-code sweep and calibrated code at the four corners](doc/plots/calibration.png)
 

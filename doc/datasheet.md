@@ -314,7 +314,7 @@ row of the specification.
 | Budget | Plan | Reached |
 |---|---|---|
 | Comparator offset, untrimmed | 0.9 mV rms | 1.38, 1.32 and 1.62 mV rms at tt, slow_cold and fast_hot |
-| Detector gain near the best code | 0.75 | 0.50 to 0.81 (sweep and crossings) |
+| Detector gain near the best code | 0.75 | 0.53 to 0.80 at the four corners, 0.75 to 0.81 at the crossings |
 | Bank step, extracted | 26 to 30 fF | 30.3 to 34.6 fF at tt, 33.9 to 38.6 fF at the ss corners, 26.8 to 30.8 fF at fast_hot |
 | Enable kick, motional current | 0.5 mA | 0.20 to 0.29 mA |
 | Swing at osc | 350 mV | 311.5 mV at slow_cold with the top level's wire load, 309 to 368 mV at the crossings without it |
@@ -328,5 +328,6 @@ distributed channel is modelled as lumped. CI takes longer than its 30-minute ai
 corner (97 minutes in the run of commit b289780). A detector that follows the swing was
 reviewed, built and drawn twice (`doc/notes/swing-detector-slow-corners.md`) and is not in the
 product, since the present detector with the redrawn bank meets `detector_target` at every corner.
-The corner crossings were last run before the hold clear and the redrawn bank.
+At the three corner crossings the envelope's best code is the amplitude's as well
+(`runs/crossings-sweep.txt`, commit a57b773).
 

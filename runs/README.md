@@ -5,8 +5,9 @@ output here with `tee`. Each file is the plain output of its target, failures in
 rewritten whenever the target runs again. The two calibration records were made at tt with the
 circuits of commit 31de759, before the comparator's latch was enlarged. The ring-down and loop
 records do not involve the comparator. The crossings were run with the drawn core extracted. The
-`startup` and `osc_poles` records predate the bank's unit MIM growing from 4.6 to 4.8 um, which
-they do not involve. The 30-sample offset records were made with the offset deck's earlier form
+`sweep` crossings were run at commit a57b773, with the holds cleared while idle and the redrawn
+bank. The `startup`, `osc_poles` and `decide` crossing records and `cal-crossing-fast_hot_low.txt`
+predate both, and `startup` and `osc_poles` also the bank's unit MIM growing from 4.6 to 4.8 um. The 30-sample offset records were made with the offset deck's earlier form
 (gear, to 3380 ns), which `offset-forms-tt.txt` compares with the present one. Each crossing record ends with every
 figure of its runs (`make figures`), since the summary lines of `signoff sim` are cut short.
 
