@@ -456,3 +456,23 @@ passes through IDLE with ``cal_on`` low, and a partial clear only lowers the hel
 drains at 0.53 to 0.65 V with a lowest settled drain of 0.26 V; bit 3's recharge after it turns off
 (23 to 26 ns, about 0.3 fF of junction capacitance left to settle after 40 ns); and the static
 current (4.8 to 7.1 uA for each off bit, none for a bit that is on).
+
+Review of the datasheet
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - 35
+     - ``en`` tied high through a slow supply ramp freezes the climb on a wrong code, and trim 0
+       fails ``best_amplitude`` at slow_hot. The datasheet said neither and misquoted the
+       calibration time.
+     - major
+     - The datasheet states all three.
+     - Datasheet only.

@@ -36,10 +36,15 @@ and through the swapped crossbar, and only two agreeing "higher" decisions count
 comparator's own offset cancels into a dead band. The climb goes on upward while the tank rises.
 If the very first step does not rise it tries code 7 against the sample of code 8 and goes down.
 It stops on the last code that rose, asserts `done` and powers the detector, holds and comparator
-down. A calibration takes 0.3 to 0.45 us after the wait.
+down. A calibration takes 0.42 to 0.52 us after the wait (`cal_time` below).
 
 With `man` high the bank takes `code_in` at once and the calibrator is cleared. Its release, like
 `en` rising, starts a fresh calibration.
+
+`en` must stay low until every supply is within 1.08 to 1.32 V. The 64-clock wait counts from
+`en`, and the oscillator starts from the kick of its edge. With `en` tied high through a slow
+supply ramp the oscillator gets no kick and is still growing when the climb starts, so the
+calibration fails and can freeze on a wrong code.
 
 ## Pins
 
@@ -48,10 +53,10 @@ With `man` high the bank takes `code_in` at once and the calibrator is cleared. 
 | `xi`, `xo` | analog | resonator pads |
 | `tank` | analog | buffer output, to the off-chip 5 nH coil and the PA input |
 | `ibias` | input | 10 uA bias current into the chip |
-| `trim3` to `trim0` | input | static oscillator trim, about 20 fF a step |
+| `trim3` to `trim0` | input | static oscillator trim, about 20 fF a step, specified at code 8 |
 | `clk` | input | 50 MHz calibration clock |
 | `rst_n` | input | asynchronous reset, active low |
-| `en` | input | enable of the oscillator, buffer and calibration |
+| `en` | input | enable of the oscillator, buffer and calibration, low until every supply is up |
 | `man` | input | manual bank code from `code_in` |
 | `code_in3` to `code_in0` | input | manual bank code |
 | `code3` to `code0` | output | bank code in use |
@@ -70,6 +75,12 @@ With `man` high the bank takes `code_in` at once and the calibrator is cleared. 
 | Load | PA input, 0.4 pF in parallel with 2 kohm, returned to `vdd_buf` |
 | Clock | 50 MHz |
 | Bias | 10 uA into `ibias` |
+| Oscillator trim | code 8 |
+
+Every figure of this datasheet that holds the oscillator is taken at trim 8, except
+`bondwire_damping`, which is checked at trim 0 where the start-up gm is largest. A lower trim code
+takes capacitance off C1 and with it swing at `osc`. At trim 0 the best fixed code at slow_hot
+falls below the 250 mV of `best_amplitude`, so that row fails there.
 
 The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, worst-case resistors and
 capacitors), fast_hot (ff, 1.32 V, 70 C, best-case resistors and capacitors) and slow_hot (ss,
