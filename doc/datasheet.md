@@ -77,7 +77,7 @@ calibration fails and can freeze on a wrong code.
 | Bias | 10 uA into `ibias` |
 | Oscillator trim | code 8 |
 
-Every figure of this datasheet that holds the oscillator is taken at trim 8, except
+Every figure of this datasheet that holds the oscillator is taken at that code, except
 `bondwire_damping`, which is checked at trim 0 where the start-up gm is largest. A lower trim code
 takes capacitance off C1 and with it swing at `osc`. At trim 0 the best fixed code at slow_hot
 falls below the 250 mV of `best_amplitude`, so that row fails there.
